@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------
+* itov.sp   i-to-v converter, A3 with Rf to VOUT
+* ------------------------------------------------------------------
+.subckt itov VDD VSS VX VCM IN OUT IBA IBS
+xa3   VDD   VSS   VX    IN    OUT   IBA   opamp
+xcore VDD   VSS   VX    VCM   IN    OUT   IBS   itov_core
+.ends itov
+
+* everything around A3; IN is the summing node S3
+.subckt itov_core VDD VSS VX VCM IN OUT IBS
+
+* Rf 50 kohm, nine segments equal to Rin and the replicas
+xrf1  OUT   rf1   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf2  rf1   rf2   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf3  rf2   rf3   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf4  rf3   rf4   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf5  rf4   rf5   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf6  rf5   rf6   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf7  rf6   rf7   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf8  rf7   rf8   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+xrf9  rf8   IN    VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
+
+* lead capacitor 0.51 pF: Cf Rf about C(S3) R(S3), 1.2 pF x 18 kohm,
+* keeps the feedback factor flat near 0.3 through A3's crossover
+xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+
+* DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM; its source
+* output is unused and tied to VDD, where it carries no current
+xdc   VDD   VSS   VX    VCM   IBS   IN    VDD   dcsink
+
+* estimated wire loads
+cw1   IN    VSS   20f
+cw2   OUT   VSS   20f
+.ends itov_core

@@ -1,0 +1,50 @@
+* ------------------------------------------------------------------
+* mocd.sp   MOSFET-only binary current divider, 8 units
+* ------------------------------------------------------------------
+.subckt mocd VDD VSS A B EN1 EN2 EN3
+
+* Every unit is the stage's common SM device (7.5 uS at tt). Its lead
+* capacitor (0.46 pF, zero at g/C = 2.6 MHz) cancels the S1 pole of
+* A1's feedback network, C = C(S1) * g * Rin with C(S1) about 1.2 pF.
+* A disabled unit must also drop its capacitor, or the ratio falls to
+* 8/8 at high frequency, so each capacitor sits behind its own enable
+* switch. The switch is long (about 27 kohm at tt) on purpose: it
+* isolates the eight output-device capacitors from A1 in auto-zero,
+* which lifts that loop's margin from 44 to 64 degrees.
+
+* group 0, always on
+xu0   A    VDD  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0   A    l0                 sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs0   l0   VDD  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* group 1, EN1
+xu1   A    EN1  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1   A    l1                 sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs1   l1   EN1  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* group 2, EN2
+xu2a  A    EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2a  A    l2a                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs2a  l2a  EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xu2b  A    EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2b  A    l2b                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs2b  l2b  EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* group 3, EN3
+xu3a  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3a  A    l3a                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs3a  l3a  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xu3b  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3b  A    l3b                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs3b  l3b  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xu3c  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3c  A    l3c                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs3c  l3c  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xu3d  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3d  A    l3d                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs3d  l3d  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* estimated wire loads
+cw1   A    VSS  10f
+cw2   B    VSS  10f
+.ends mocd

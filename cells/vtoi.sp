@@ -1,0 +1,96 @@
+* ------------------------------------------------------------------
+* vtoi.sp   auto-zeroed v-to-i converter with gain divider
+* ------------------------------------------------------------------
+.subckt vtoi VDD VSS VX VCM IN OUT IBA IBS EN1 EN2 EN3 PVAZ PVAZN
+xa1   VDD   VSS   VX    X1    V1    IBA   opamp
+xcore VDD   VSS   VX    VCM   IN    OUT   IBS   EN1   EN2   EN3   PVAZ  PVAZN X1    V1    vtoi_core
+.ends vtoi
+
+* everything around A1; loop-gain benches close A1's loop through a probe
+.subckt vtoi_core VDD VSS VX VCM IN OUT IBS EN1 EN2 EN3 PVAZ PVAZN X1 V1
+
+* ================================================================
+* input
+* ================================================================
+
+* Rin 50 kohm (154 squares), nine segments equal to the dcsink
+* replica; full scale (4 uA out) is 25 mV * k at IN
+xr1   IN    r1    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr2   r1    r2    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr3   r2    r3    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr4   r3    r4    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr5   r4    r5    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr6   r5    r6    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr7   r6    r7    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr8   r7    r8    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+xr9   r8    S1    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
+
+* Idc = (VCM - VX) / Rin removed at S1 and supplied into IN
+xdc   VDD   VSS   VX    VCM   IBS   S1    IN    dcsink
+
+* ================================================================
+* auto-zero of A1
+* ================================================================
+
+* CAZ1 0.99 pF, about A1's input capacitance. The dummy below is
+* what keeps xsa's charge out of the offset: without it the input
+* offset reads -3.9 mV at 18 dB, with it about 0.03 mV.
+xcaz  X1    P1                sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+
+* normal path
+xsn   P1    PVAZN S1    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* auto-zero pair: xsa is wide for the auto-zero loop's margin (its
+* on-resistance with 2 pF on X1 is a pole in that loop)
+xsa   V1    PVAZ  X1    VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsb   P1    PVAZ  VX    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Half-width dummy on X1, shorted, turns on when PVAZN rises (750 ns)
+* while X1 is still isolated, and takes back the charge that xsa left
+* on X1 when it opened (687.5 ns). Both edges come from the same
+* driver type, so their clock feedthrough cancels too.
+xsd   X1    PVAZN X1    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ================================================================
+* divider and output device
+* ================================================================
+
+* Every enabled unit carries 0.5 uA at full scale, so V1 swings about
+* +-65 mV about VX at any gain code.
+
+xmocd VDD   VSS   S1    V1    EN1   EN2   EN3   mocd
+
+* output device, eight units with the divider's lead branch (a
+* gate-on switch keeps the branch equal to a divider unit's)
+xo1   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc1   V1    l1                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs1   l1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo2   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc2   V1    l2                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs2   l2    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo3   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc3   V1    l3                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs3   l3    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo4   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc4   V1    l4                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs4   l4    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo5   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc5   V1    l5                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs5   l5    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo6   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc6   V1    l6                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs6   l6    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo7   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc7   V1    l7                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs7   l7    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xo8   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc8   V1    l8                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xs8   l8    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* estimated wire loads
+cw1   S1    VSS   20f
+cw2   V1    VSS   20f
+cw3   X1    VSS   5f
+cw4   P1    VSS   5f
+cw5   OUT   VSS   20f
+.ends vtoi_core

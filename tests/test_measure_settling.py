@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------
+# test_measure_settling.py   settling of the held node V
+# ------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.waveform import write
+
+ROOT   = Path(__file__).resolve().parents[1]
+VDD    = 1.8
+VCM    = 0.9
+PERIOD = 1e-6
+EDGE   = 2e-9
+WINDOW = 0.5e-6
+LEVEL  = 0.1
+
+
+# ------------------------------------------------------------------
+# Synthetic half-delay cell
+# ------------------------------------------------------------------
+# V follows the input exponentially while v(ps) is high and holds while it
+# is low. The time constant depends on the direction of the move, so the two
+# signs settle to different errors.
+def write_cell(path, windows, level, tau_rise, tau_fall):
+    starts, ends = np.array(windows).T
+    corners = np.concatenate([starts - EDGE / 2, starts + EDGE / 2, ends - EDGE / 2, ends + EDGE / 2])
+    grid = np.concatenate([np.arange(0, ends[-1] + PERIOD, 10e-9), corners, starts, ends])
+    time = np.unique(np.round(grid / 1e-12)) * 1e-12
+
+    ps = np.zeros_like(time)
+    v = np.empty_like(time)
+    value = level(0)
+    v[time < starts[0]] = value
+    for index, (start, end) in enumerate(windows):
+        target = level(start)
+        tau = tau_rise if target > value else tau_fall
+        inside = (time >= start) & (time <= end)
+        v[inside] = target + (value - target) * np.exp(-(time[inside] - start) / tau)
+        value = target + (value - target) * np.exp(-(end - start) / tau)
+        following = starts[index + 1] if index + 1 < len(windows) else np.inf
+        v[(time > end) & (time < following)] = value
+        ps += np.interp(time, [start - EDGE / 2, start + EDGE / 2, end - EDGE / 2, end + EDGE / 2],
+                        [0, VDD, VDD, 0])
+    write(path, {"time": time, "v(v)": VCM + v, "v(ps)": ps})
+
+
+def steps(first, first_time=10e-6, second_time=20e-6):
+    return lambda time: first * LEVEL if first_time < time < second_time else -first * LEVEL
+
+
+def write_case(directory, first, error_rise, error_fall, times=(10e-6, 20e-6)):
+    periods = np.arange(30) * PERIOD + 0.1e-6
+    write_cell(directory / "settling.dat", list(zip(periods, periods + WINDOW)), steps(first, *times),
+               WINDOW / np.log(100 / error_rise), WINDOW / np.log(100 / error_fall))
+
+    # short windows on either side of the long ones must be ignored
+    reference = [(0.1e-6, 0.6e-6), (2e-6, 5e-6), (5.5e-6, 6e-6), (7e-6, 10e-6), (10.5e-6, 11e-6)]
+    after_first = steps(first, 1e-6, 6e-6)
+    write_cell(directory / "settling_ref.dat", reference, after_first, 90e-9, 90e-9)
+
+
+def run(directory, *arguments, **environment):
+    env = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD=str(VDD))
+    env.update({name: str(value) for name, value in environment.items()})
+    return subprocess.run([sys.executable, "-m", "measure.settling", *arguments], cwd=ROOT,
+                          env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+
+
+# ------------------------------------------------------------------
+# Known exponentials
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("first", [1, -1])
+@pytest.mark.parametrize("error_rise, error_fall", [(0.3, 0.2), (0.2, 0.3)])
+def test_settling_picks_worst_sign(tmp_path, first, error_rise, error_fall):
+    write_case(tmp_path, first, error_rise, error_fall)
+    result = figures(run(tmp_path))
+    assert list(result) == ["settle_pct", "settle_pos_pct", "settle_neg_pct"]
+    assert result["settle_pos_pct"] == pytest.approx(error_rise, rel=0.01)
+    assert result["settle_neg_pct"] == pytest.approx(error_fall, rel=0.01)
+    assert result["settle_pct"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_settling_step_options(tmp_path):
+    write_case(tmp_path, 1, 0.3, 0.2, times=(12.8e-6, 17.8e-6))
+    result = figures(run(tmp_path, "--steps", "12.8e-6", "17.8e-6"))
+    assert result["settle_pct"] == pytest.approx(0.3, rel=0.01)
+    fails(run(tmp_path, "--steps", "13.8e-6", "17.8e-6"), "step of 0.6 mV is too small")
+    fails(run(tmp_path, "--steps", "10.3e-6", "20e-6"), "step at 1.03e-05 s falls inside a sample window")
+
+
+# ------------------------------------------------------------------
+# Unusable runs
+# ------------------------------------------------------------------
+def test_settling_needs_both_files(tmp_path):
+    fails(run(tmp_path), "settling.dat: file not found")
+    write_case(tmp_path, 1, 0.3, 0.2)
+    (tmp_path / "settling_ref.dat").unlink()
+    fails(run(tmp_path), "settling_ref.dat: file not found")
+
+
+def test_settling_unusable_files(tmp_path):
+    write_case(tmp_path, 1, 0.3, 0.2)
+    text = (tmp_path / "settling_ref.dat").read_text()
+    (tmp_path / "settling_ref.dat").write_text(text.replace("v(ps)", "v(pz)", 1))
+    fails(run(tmp_path), "settling_ref.dat: no column v(ps)")
+    (tmp_path / "settling.dat").write_text(" time v(v) v(ps)\n 0 0.9 0\n 1e-9 0.9 -\n")
+    fails(run(tmp_path), "settling.dat: line 3 is not numeric")
+    fails(run(tmp_path, SIGNOFF_VDD=""), "SIGNOFF_VDD is not set")
+
+
+def test_settling_needs_two_long_reference_windows(tmp_path):
+    write_case(tmp_path, 1, 0.3, 0.2)
+    periods = np.arange(12) * PERIOD
+    write_cell(tmp_path / "settling_ref.dat", list(zip(periods, periods + WINDOW)), steps(1), 90e-9, 90e-9)
+    fails(run(tmp_path), "0 windows of v(ps) of 2 us or more, need 2")
+
+
+def test_settling_needs_one_step_of_each_sign(tmp_path):
+    periods = np.arange(30) * PERIOD + 0.1e-6
+    staircase = lambda time: LEVEL * (np.searchsorted([10e-6, 20e-6], time) - 1)
+    write_cell(tmp_path / "settling.dat", list(zip(periods, periods + WINDOW)), staircase, 90e-9, 90e-9)
+    write_cell(tmp_path / "settling_ref.dat", [(2e-6, 5e-6), (7e-6, 10e-6)],
+               lambda time: LEVEL * (time > 6e-6), 90e-9, 90e-9)
+    fails(run(tmp_path), "both steps move V the same way")

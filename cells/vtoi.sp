@@ -60,32 +60,18 @@ xsd   X1    PVAZN X1    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  
 
 xmocd VDD   VSS   S1    V1    EN1   EN2   EN3   mocd
 
-* output device, eight units with the divider's lead branch (a
-* gate-on switch keeps the branch equal to a divider unit's)
+* output device, eight units. It carries no lead capacitors: they
+* would load S2, the sampling node of hdc, with 3.7 pF and slow its
+* settling to about 150 ns, and the copy is sampled long after any
+* high-frequency error has gone
 xo1   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc1   V1    l1                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs1   l1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo2   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc2   V1    l2                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs2   l2    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo3   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc3   V1    l3                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs3   l3    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo4   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc4   V1    l4                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs4   l4    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo5   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc5   V1    l5                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs5   l5    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo6   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc6   V1    l6                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs6   l6    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo7   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc7   V1    l7                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs7   l7    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xo8   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xc8   V1    l8                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
-xs8   l8    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * estimated wire loads
 cw1   S1    VSS   20f

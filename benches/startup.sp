@@ -1,0 +1,50 @@
+* startup: whole chain from a 10 us supply ramp, 100 mV DC input, held samples
+.include $ROOT/cells/vtoi.sp
+.include $ROOT/cells/hdc.sp
+.include $ROOT/cells/itov.sp
+.include $ROOT/cells/vcmdiv.sp
+.include $ROOT/cells/baseband.sp
+
+* Written out from chain.inc, whose supply is a fixed source; only the
+* supply line differs. The clock, reset and bridges stay at {vdd}.
+
+* supply ramp from 0 V, bias 10 uA into IBIAS from a 10 Mohm source
+vdd    vdd    0      pwl(0 0 10u {vdd})
+iibias vdd    ibias  10u
+ribias vdd    ibias  10meg
+
+* clock 8 MHz through 50 ohm, 2 ns edges; reset released at 2 us
+vclk   clks   0      pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+rclk   clks   clk    50
+vrst   rsts   0      pwl(0 0 2u 0 2.002u {vdd})
+rrst   rsts   rst    50
+
+* sequencer through d_cosim, bridged at VDD/2
+aadc   [clk rst g1 g0] [clk_d rst_d g1_d g0_d] bridge_in
+aseq   [clk_d rst_d g1_d g0_d] [paz1_d paz2_d pazn_d ps_d pvaz_d pvazn_d en3_d en2_d en1_d valid_d] sequencer
+adac   [paz1_d paz2_d pazn_d ps_d pvaz_d pvazn_d en3_d en2_d en1_d valid_d] [paz1 paz2 pazn ps pvaz pvazn en3 en2 en1 valid] bridge_out
+.model bridge_in  adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+.model sequencer  d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"])
+
+* the stage, VOUT loaded by the ADC's 2 pF
+xdut   vdd 0 vin vout vcm ibias paz1 paz2 pazn ps pvaz pvazn en1 en2 en3 baseband
+cload  vout   0      2p
+
+* gain code 0
+vg1    g1     0      0
+vg0    g0     0      0
+
+* +100 mV referred to VCM through 1 kohm, -100 mV at VOUT
+vsig   vsrc   vcm    0.1
+rs     vsrc   vin    1k
+
+.control
+set num_threads=1
+save v(vin) v(vcm) v(vout) v(ps) v(valid) v(vdd)
+tran 2n 45u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vin) v(vcm) v(vout) v(ps) v(valid) v(vdd)
+.endc
+.end

@@ -18,49 +18,51 @@ ribias vdd    ibias  10meg
 * corrections hold PS and PAZN high and the auto-zero phases idle for
 * the 2.3 us after each step, so V settles fully on the new input.
 * Every correction edge coincides with the periodic edge it cancels.
-.param reference = 0
-.param fix       = {reference*vdd}
+* At 125 C V creeps about 0.15 mV/us late in a long window, which
+* leaves about 0.3 mV of droop in the reference.
+.param reference  = 0
+.param correction = {reference*vdd}
 
 vpaz1  paz1a  0      pulse(0      {vdd}  0      2n  2n  123n    1u)
-vpaz1f paz1b  paz1a  pwl(0 0  11u 0  11.002u {-fix}  11.125u {-fix}  11.127u 0
-+                             12u 0  12.002u {-fix}  12.125u {-fix}  12.127u 0
-+                             21u 0  21.002u {-fix}  21.125u {-fix}  21.127u 0
-+                             22u 0  22.002u {-fix}  22.125u {-fix}  22.127u 0)
+vpaz1f paz1b  paz1a  pwl(0 0  11u 0  11.002u {-correction}  11.125u {-correction}  11.127u 0
++                             12u 0  12.002u {-correction}  12.125u {-correction}  12.127u 0
++                             21u 0  21.002u {-correction}  21.125u {-correction}  21.127u 0
++                             22u 0  22.002u {-correction}  22.125u {-correction}  22.127u 0)
 rpaz1  paz1b  paz1   50
 
 vpaz2  paz2a  0      pulse(0      {vdd}  0      2n  2n  123n    1u)
-vpaz2f paz2b  paz2a  pwl(0 0  11u 0  11.002u {-fix}  11.125u {-fix}  11.127u 0
-+                             12u 0  12.002u {-fix}  12.125u {-fix}  12.127u 0
-+                             21u 0  21.002u {-fix}  21.125u {-fix}  21.127u 0
-+                             22u 0  22.002u {-fix}  22.125u {-fix}  22.127u 0)
+vpaz2f paz2b  paz2a  pwl(0 0  11u 0  11.002u {-correction}  11.125u {-correction}  11.127u 0
++                             12u 0  12.002u {-correction}  12.125u {-correction}  12.127u 0
++                             21u 0  21.002u {-correction}  21.125u {-correction}  21.127u 0
++                             22u 0  22.002u {-correction}  22.125u {-correction}  22.127u 0)
 rpaz2  paz2b  paz2   50
 
 vps    psa    0      pulse(0      {vdd}  187.5n 2n  2n  310.5n  1u)
-vpsf   psb    psa    pwl(0 0  10.5u 0  10.502u {fix}  11.1875u {fix}  11.1895u 0
-+                             11.5u 0  11.502u {fix}  12.1875u {fix}  12.1895u 0
-+                             20.5u 0  20.502u {fix}  21.1875u {fix}  21.1895u 0
-+                             21.5u 0  21.502u {fix}  22.1875u {fix}  22.1895u 0)
+vpsf   psb    psa    pwl(0 0  10.5u 0  10.502u {correction}  11.1875u {correction}  11.1895u 0
++                             11.5u 0  11.502u {correction}  12.1875u {correction}  12.1895u 0
++                             20.5u 0  20.502u {correction}  21.1875u {correction}  21.1895u 0
++                             21.5u 0  21.502u {correction}  22.1875u {correction}  22.1895u 0)
 rps    psb    ps     50
 
 vpazn  pazna  0      pulse(0      {vdd}  187.5n 2n  2n  748n    1u)
-vpaznf paznb  pazna  pwl(0 0  10.9375u 0  10.9395u {fix}  11.1875u {fix}  11.1895u 0
-+                             11.9375u 0  11.9395u {fix}  12.1875u {fix}  12.1895u 0
-+                             20.9375u 0  20.9395u {fix}  21.1875u {fix}  21.1895u 0
-+                             21.9375u 0  21.9395u {fix}  22.1875u {fix}  22.1895u 0)
+vpaznf paznb  pazna  pwl(0 0  10.9375u 0  10.9395u {correction}  11.1875u {correction}  11.1895u 0
++                             11.9375u 0  11.9395u {correction}  12.1875u {correction}  12.1895u 0
++                             20.9375u 0  20.9395u {correction}  21.1875u {correction}  21.1895u 0
++                             21.9375u 0  21.9395u {correction}  22.1875u {correction}  22.1895u 0)
 rpazn  paznb  pazn   50
 
 vpvaz  pvaza  0      pulse(0      {vdd}  562.5n 2n  2n  123n    1u)
-vpvazf pvazb  pvaza  pwl(0 0  10.5625u 0  10.5645u {-fix}  10.6875u {-fix}  10.6895u 0
-+                             11.5625u 0  11.5645u {-fix}  11.6875u {-fix}  11.6895u 0
-+                             20.5625u 0  20.5645u {-fix}  20.6875u {-fix}  20.6895u 0
-+                             21.5625u 0  21.5645u {-fix}  21.6875u {-fix}  21.6895u 0)
+vpvazf pvazb  pvaza  pwl(0 0  10.5625u 0  10.5645u {-correction}  10.6875u {-correction}  10.6895u 0
++                             11.5625u 0  11.5645u {-correction}  11.6875u {-correction}  11.6895u 0
++                             20.5625u 0  20.5645u {-correction}  20.6875u {-correction}  20.6895u 0
++                             21.5625u 0  21.5645u {-correction}  21.6875u {-correction}  21.6895u 0)
 rpvaz  pvazb  pvaz   50
 
 vpvazn pvazna 0      pulse({vdd}  0      500n   2n  2n  248n    1u)
-vpvaznf pvaznb pvazna pwl(0 0  10.5u 0  10.502u {fix}  10.75u {fix}  10.752u 0
-+                             11.5u 0  11.502u {fix}  11.75u {fix}  11.752u 0
-+                             20.5u 0  20.502u {fix}  20.75u {fix}  20.752u 0
-+                             21.5u 0  21.502u {fix}  21.75u {fix}  21.752u 0)
+vpvaznf pvaznb pvazna pwl(0 0  10.5u 0  10.502u {correction}  10.75u {correction}  10.752u 0
++                             11.5u 0  11.502u {correction}  11.75u {correction}  11.752u 0
++                             20.5u 0  20.502u {correction}  20.75u {correction}  20.752u 0
++                             21.5u 0  21.502u {correction}  21.75u {correction}  21.752u 0)
 rpvazn pvaznb pvazn  50
 
 * gain code 0: every enable on
@@ -75,6 +77,8 @@ cload  vout   0      2p
 
 * Full-scale steps about VCM through 1 kohm: +200 mV at 10 us and
 * -200 mV at 20 us, both during the A2 auto-zero ahead of a sample.
+* The auto-zero returns V close to VX before every window, so each
+* window after a step is a full-scale move of that step's sign.
 vsig   vsrc   vcm    pwl(0 0  10u 0  10.002u 0.2  20u 0.2  20.002u -0.2)
 rs     vsrc   vin    1k
 

@@ -14,9 +14,12 @@ xpb3  IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=
 xpb4  IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpb5  IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* OTA tail, 2 uA
+* OTA tail, 5 uA: it slews the sink gates (about 50 pF) at start-up
 xpt1  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpt2  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpt3  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpt4  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpt5  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * cascode bias, 2 uA: VC = VGS(cascode) + VDS(xqr), about 0.2 V of
 * drain for the copies

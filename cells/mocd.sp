@@ -14,34 +14,34 @@
 
 * group 0, always on
 xu0   A    VDD  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc0   A    l0                 sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc0   A    l0                 sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs0   l0   VDD  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * group 1, EN1
 xu1   A    EN1  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1   A    l1                 sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc1   A    l1                 sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs1   l1   EN1  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * group 2, EN2
 xu2a  A    EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2a  A    l2a                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc2a  A    l2a                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs2a  l2a  EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xu2b  A    EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2b  A    l2b                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc2b  A    l2b                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs2b  l2b  EN2  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * group 3, EN3
 xu3a  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3a  A    l3a                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc3a  A    l3a                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs3a  l3a  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xu3b  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3b  A    l3b                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc3b  A    l3b                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs3b  l3b  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xu3c  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3c  A    l3c                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc3c  A    l3c                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs3c  l3c  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xu3d  A    EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc3d  A    l3d                sky130_fd_pr__cap_mim_m3_1 w=15   l=15
+xc3d  A    l3d                sky130_fd_pr__cap_mim_m3_1 w=8    l=8 
 xs3d  l3d  EN3  B    VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * estimated wire loads

@@ -12,10 +12,11 @@ from measure.waveform import crossings, read
 # ------------------------------------------------------------------
 # startup.dat holds time, v(vin), v(vcm), v(vout), v(ps) and v(valid) of a
 # run at gain code 0 with a DC input, starting from a supply ramp. A sample
-# is ready when it lies within the tolerance of the final value and of the
-# ideal output -G times its own input; the stage is ready from the first
-# sample after which every sample is ready. The ideal check keeps a stage
-# that settles to a wrong but steady level from passing.
+# is ready when it lies within the tolerance of the final value and within
+# the wider accuracy of the ideal output -G times its own input; the stage is
+# ready from the first sample after which every sample is ready. The accuracy
+# check keeps a stage that settles to a wrong but steady level from passing,
+# while the gain error itself is judged by the gain rows.
 GAIN          = 1
 FULL_SCALE    = 0.2
 FINAL_SAMPLES = 4
@@ -30,11 +31,12 @@ def conversions_after(wave, vdd, after):
     return held_samples(wave, vdd, after, count)
 
 
-def ready_index(inputs, outputs, tolerance):
+def ready_index(inputs, outputs, tolerance, accuracy=None):
+    accuracy = tolerance if accuracy is None else accuracy
     if len(outputs) < FINAL_SAMPLES:
         raise MeasureError(f"{len(outputs)} held samples, need {FINAL_SAMPLES} for the final value")
     final = np.mean(outputs[-FINAL_SAMPLES:])
-    ready = (np.abs(outputs - final) <= tolerance) & (np.abs(outputs + GAIN * inputs) <= tolerance)
+    ready = (np.abs(outputs - final) <= tolerance) & (np.abs(outputs + GAIN * inputs) <= accuracy)
 
     # first sample of the ready tail
     failing = np.flatnonzero(~ready)
@@ -42,7 +44,8 @@ def ready_index(inputs, outputs, tolerance):
     if index == len(outputs):
         error = 1e3 * (outputs[-1] + GAIN * inputs[-1])
         raise MeasureError(
-            f"never ready: last held sample is {error:.3g} mV from -G x input, tolerance {1e3 * tolerance:.3g} mV")
+            f"never ready: last held sample is {error:.3g} mV from -G x input, "
+            f"tolerance {1e3 * tolerance:.3g} mV, accuracy {1e3 * accuracy:.3g} mV")
     later = len(outputs) - index - 1
     if later < LATER_SAMPLES:
         raise MeasureError(
@@ -54,14 +57,17 @@ def main(argv=None):
     parser = Parser(prog="measure.startup")
     parser.add_argument("--ramp-end", type=float, default=10e-6, help="end of the supply ramp in s")
     parser.add_argument("--tolerance", type=float, default=0.01,
-                        help="error allowed, fraction of the 200 mV full scale")
+                        help="distance from the final value, fraction of the 200 mV full scale")
+    parser.add_argument("--accuracy", type=float, default=0.05,
+                        help="distance from -G x input, fraction of the 200 mV full scale")
     options = parser.parse_args(argv)
-    if not options.tolerance > 0:
-        raise MeasureError(f"tolerance must be positive, got {options.tolerance:g}")
+    if not (options.tolerance > 0 and options.accuracy > 0):
+        raise MeasureError("tolerance and accuracy must be positive")
 
     wave = read(run_file("startup.dat"))
     held = conversions_after(wave, supply(), options.ramp_end)
-    index = ready_index(held.inputs, held.outputs, options.tolerance * FULL_SCALE)
+    index = ready_index(held.inputs, held.outputs, options.tolerance * FULL_SCALE,
+                        options.accuracy * FULL_SCALE)
     report("t_ready_us", 1e6 * (held.times[index] - options.ramp_end))
 
 

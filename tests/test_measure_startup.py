@@ -127,7 +127,8 @@ def test_options(tmp_path):
     assert ready_time(run(tmp_path, "--ramp-end", "5e-6")) == pytest.approx(15.95, abs=1e-3)
     # 4 mV is reached 1.39 us earlier, at 18.63 us
     assert ready_time(run(tmp_path, "--tolerance", "0.02")) == pytest.approx(8.95, abs=1e-3)
-    fails(run(tmp_path, "--tolerance", "0"), "tolerance must be positive")
+    fails(run(tmp_path, "--tolerance", "0"), "tolerance and accuracy must be positive")
+    fails(run(tmp_path, "--accuracy", "0"), "tolerance and accuracy must be positive")
     fails(run(tmp_path, "--ramp-end", "50e-6"), "no falling edge of v(valid) after 5e-05 s")
 
 
@@ -141,14 +142,21 @@ def test_stuck_at_a_wrong_level(tmp_path):
 
 def test_gain_error_is_not_ready(tmp_path):
     write_startup(tmp_path / "startup.dat", lambda time: decay()(time) + 0.05 * INPUT)
-    fails(run(tmp_path), "never ready: last held sample is 4.9 mV from -G x input")
+    fails(run(tmp_path, "--accuracy", "0.01"), "never ready: last held sample is 4.9 mV from -G x input")
+    write_startup(tmp_path / "startup.dat", lambda time: decay()(time) + 0.15 * INPUT)
+    fails(run(tmp_path), "never ready: last held sample is 14.7 mV from -G x input")
+
+
+def test_small_gain_error_is_left_to_the_gain_rows(tmp_path):
+    write_startup(tmp_path / "startup.dat", lambda time: decay()(time) + 0.05 * INPUT)
+    assert ready_time(run(tmp_path)) == pytest.approx(10.95, abs=1e-3)
 
 
 def test_needs_eight_later_samples(tmp_path):
     write_startup(tmp_path / "startup.dat", decay(start=26e-6))
     assert ready_time(run(tmp_path)) == pytest.approx(26.95, abs=1e-3)
     write_startup(tmp_path / "startup.dat", decay(start=27e-6))
-    fails(run(tmp_path), "ready only 7 held samples before the end, need 8")
+    fails(run(tmp_path, "--accuracy", "0.01"), "ready only 7 held samples before the end, need 8")
 
 
 def test_needs_a_final_value(tmp_path):

@@ -48,14 +48,14 @@ xr9   r8    rep   VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
 xpa   na    rep   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29    as=29    pd=200.6  ps=200.6
 xpx   gate  VX    tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29    as=29    pd=200.6  ps=200.6
 
-* Mirror load at the sinks' current density (W/L 1/8 at 1 uA), so
+* Mirror load at the sinks' current density (W/L 1/3.2 at 2.5 uA), so
 * its diode sits at the loop gate voltage at every corner and the
 * OTA has no systematic offset. Its low gm also keeps its own
 * mismatch small against the pair.
-xna1  na    na    nam   VSS  sky130_fd_pr__nfet_01v8     w=5   l=20 ad=1.45  as=1.45  pd=10.58  ps=10.58
-xna2  nam   na    VSS   VSS  sky130_fd_pr__nfet_01v8     w=5   l=20 ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnx1  gate  na    nxm   VSS  sky130_fd_pr__nfet_01v8     w=5   l=20 ad=1.45  as=1.45  pd=10.58  ps=10.58
-xnx2  nxm   na    VSS   VSS  sky130_fd_pr__nfet_01v8     w=5   l=20 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna1  na    na    nam   VSS  sky130_fd_pr__nfet_01v8     w=12.5 l=20 ad=3.63  as=3.63  pd=25.58  ps=25.58
+xna2  nam   na    VSS   VSS  sky130_fd_pr__nfet_01v8     w=12.5 l=20 ad=3.63  as=3.63  pd=25.58  ps=25.58
+xnx1  gate  na    nxm   VSS  sky130_fd_pr__nfet_01v8     w=12.5 l=20 ad=3.63  as=3.63  pd=25.58  ps=25.58
+xnx2  nxm   na    VSS   VSS  sky130_fd_pr__nfet_01v8     w=12.5 l=20 ad=3.63  as=3.63  pd=25.58  ps=25.58
 
 * ================================================================
 * sinks, bottom devices on the loop gate

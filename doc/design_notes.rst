@@ -75,3 +75,30 @@ crossover; the margin is 61 degrees there.
 
 Held nodes in loop-gain decks given 1 Tohm still railed A1 and A2, because gmin on the junctions
 of those nodes is itself 1 Tohm. The decks use 1 Gohm with its noise turned off.
+
+10. Divider lead capacitors made a slow doublet
+===============================================
+
+With 0.46 pF across each divider unit, the divider's R and C made a pole-zero pair near 2.6 MHz in
+A1's loop. Each period A1's normal path reopens at 750 ns after its auto-zero, and the slow tail
+of that pair left V1 a few mV short at the end of the next sample window. The hdc settling bench
+read 1.15 % at tt and 3.9 % at ss_cold. The lead capacitors are now 0.13 pF a unit; settling
+reads 0.30 % at tt and 0.35 % at ss_cold, and A1's smallest margin is 55.6 degrees (ff_hot,
+gain code 0, auto-zero).
+
+11. DC sink start-up of 20 us
+=============================
+
+The DC sink's loop amplifier had a 2 uA tail, which slewed the 50 pF of sink gates so slowly
+that the stage became ready 20.25 us after the supply ramp at ff_hot. The tail is now 5 uA, and
+the start-up bench reads 9.3 to 12.3 us over the three corners.
+
+12. Systematic offset of the DC sink amplifier
+==============================================
+
+The first run after the tail change read 31 % function error at ff_hot, gain code 3, and a mean
+input offset near -2.5 mV. The amplifier's mirror load had been sized to the sinks' current
+density at 1 uA a side, and at 2.5 uA a side its diode no longer sat at the loop's gate voltage,
+so the loop held the replica node away from VX by a few mV, which lands on the input one to one.
+The mirror devices are now W/L 1/3.2 for 2.5 uA; the function error at ff_hot, gain code 3 is
+0.5 % and the offset without mismatch is 0.2 to 0.37 mV over the corners.

@@ -60,7 +60,7 @@ configuration.
        switches in hold, where gmin puts it, so A2 rails and its phase margin is measured
        around a saturated stage.
      - blocks phase margin
-     - Loop-gain and noise decks give held nodes a declared noiseless DC path (1 Tohm, noise
+     - Loop-gain and noise decks give held nodes a declared noiseless DC path (1 Gohm, noise
        off) and print each op-amp's output at the operating point.
      - loopgain bench
    * - R6

@@ -2,21 +2,15 @@
 # test_measure_chain.py   function and thd commands on held samples
 # ------------------------------------------------------------------
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure.waveform import read, write
+from synthetic import fails, figures, PERIOD, pulse, ROOT, VCM, VDD
 
-ROOT   = Path(__file__).resolve().parents[1]
-VDD    = 1.8
-VCM    = 0.9
-PERIOD = 1e-6
-EDGE   = 2e-9
+from measure.waveform import read, write
 
 
 # ------------------------------------------------------------------
@@ -25,14 +19,6 @@ EDGE   = 2e-9
 # Per period: v(ps) high from 0.1 to 0.4 us, the output steps to its new
 # value at 0.5 us, v(valid) high from 0.45 to 0.95 us. The rising edge of
 # v(valid) therefore still sees the previous sample.
-def pulse(starts, ends):
-    times = np.concatenate([starts - EDGE / 2, starts + EDGE / 2, ends - EDGE / 2, ends + EDGE / 2])
-    levels = np.concatenate([np.zeros_like(starts), np.full_like(starts, VDD),
-                             np.full_like(starts, VDD), np.zeros_like(starts)])
-    order = np.argsort(times)
-    return times[order], levels[order]
-
-
 def write_chain(path, periods, tone, amplitude, held, invert_valid=False, drop=None):
     starts = np.arange(periods) * PERIOD
     sample_ends = starts + 0.4e-6
@@ -69,20 +55,6 @@ def run(module, directory, *arguments, **environment):
     env.update({name: str(value) for name, value in environment.items()})
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-
-
-def fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------

@@ -6,14 +6,14 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from synthetic import fails, ROOT
+
 from measure.waveform import write
 
-ROOT      = Path(__file__).resolve().parents[1]
 FREQUENCY = np.logspace(0, 9, 9 * 20 + 1)
 
 
@@ -50,13 +50,6 @@ def margins(result):
     lines = result.stdout.splitlines()
     assert all(re.fullmatch(r"pm_deg = \S+", line) for line in lines), result.stdout
     return [float(line.split(" = ")[1]) for line in lines]
-
-
-def fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------

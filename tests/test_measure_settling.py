@@ -2,21 +2,16 @@
 # test_measure_settling.py   settling of the held node V
 # ------------------------------------------------------------------
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from synthetic import EDGE, fails, figures, PERIOD, ROOT, VCM, VDD
+
 from measure.waveform import write
 
-ROOT   = Path(__file__).resolve().parents[1]
-VDD    = 1.8
-VCM    = 0.9
-PERIOD = 1e-6
-EDGE   = 2e-9
 WINDOW = 0.5e-6
 LEVEL  = 0.1
 
@@ -70,20 +65,6 @@ def run(directory, *arguments, **environment):
     env.update({name: str(value) for name, value in environment.items()})
     return subprocess.run([sys.executable, "-m", "measure.settling", *arguments], cwd=ROOT,
                           env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-
-
-def fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------

@@ -5,18 +5,14 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from synthetic import fails, PERIOD, pulse, ROOT, VCM, VDD
+
 from measure.waveform import write
 
-ROOT   = Path(__file__).resolve().parents[1]
-VDD    = 1.8
-VCM    = 0.9
-PERIOD = 1e-6
-EDGE   = 2e-9
 INPUT  = 0.098
 FIRST  = 2
 LAST   = 44
@@ -29,14 +25,6 @@ LAST   = 44
 # 0.4 us, the output steps to its new held value at 0.5 us, v(valid) high
 # from 0.45 to 0.95 us. The held value of period k is -INPUT plus the
 # error(t) returned for the v(valid) fall of that period.
-def pulse(starts, ends):
-    times = np.concatenate([starts - EDGE / 2, starts + EDGE / 2, ends - EDGE / 2, ends + EDGE / 2])
-    levels = np.concatenate([np.zeros_like(starts), np.full_like(starts, VDD),
-                             np.full_like(starts, VDD), np.zeros_like(starts)])
-    order = np.argsort(times)
-    return times[order], levels[order]
-
-
 def write_startup(path, error, invert_valid=False, drop=None):
     starts = np.arange(FIRST, LAST + 1) * PERIOD
     outputs = -INPUT + error(starts + 0.95e-6)
@@ -81,13 +69,6 @@ def ready_time(result):
     lines = result.stdout.splitlines()
     assert len(lines) == 1 and re.fullmatch(r"t_ready_us = \S+", lines[0]), result.stdout
     return float(lines[0].split(" = ")[1])
-
-
-def fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------

@@ -6,11 +6,12 @@
 * bias diode, 5 uA sunk from IB by biasmir
 xpb   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* tail 20 uA, four copies of the diode
+* tail 25 uA, five copies of the diode
 xpt1  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xpt2  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xpt3  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xpt4  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xpt5  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * input pair: 400 um2 a device for the offset budget, kept in weak
 * inversion at L = 2 so that its fT (about 45 MHz) stays above the GBW
@@ -19,16 +20,16 @@ xp2   d2   INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   
 
 * mirror load, W/L 8 so that xn6 (W/L 28) runs at the same current
 * density with 3.5 times the current: no systematic offset
-xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * second stage, 35 uA
 xn6   OUT  d2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
-xp7   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
+xp7   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=35  l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * compensation: Cc 1.35 pF, nulling resistor about 3 kohm (near 1/gm6)
 xrz   d2   cz   VSS       sky130_fd_pr__res_high_po   w=0.35 l=3
-xcc   cz   OUT            sky130_fd_pr__cap_mim_m3_1  w=26  l=26
+xcc   cz   OUT            sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 
 * estimated wire loads
 cw1   d2   VSS  5f

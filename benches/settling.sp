@@ -15,11 +15,11 @@ ribias vdd    ibias  10meg
 * ================================================================
 * Each phase pin sees a 1 us periodic source plus a correction that is
 * zero in the normal run. In the reference run (reference = 1) the
-* corrections hold PS and PAZN high and the auto-zero phases idle for
-* the 2.3 us after each step, so V settles fully on the new input.
+* corrections hold PS and PAZN high and A2's auto-zero idle for the
+* 2.3 us after each step, so V settles fully on the new input. A1's
+* auto-zero keeps running in both runs: stopped, its capacitor leaks
+* at 125 C and moved the reference by 0.5 mV over the window.
 * Every correction edge coincides with the periodic edge it cancels.
-* At 125 C V creeps about 0.15 mV/us late in a long window, which
-* leaves about 0.3 mV of droop in the reference.
 .param reference  = 0
 .param correction = {reference*vdd}
 
@@ -52,18 +52,10 @@ vpaznf paznb  pazna  pwl(0 0  10.9375u 0  10.9395u {correction}  11.1875u {corre
 rpazn  paznb  pazn   50
 
 vpvaz  pvaza  0      pulse(0      {vdd}  562.5n 2n  2n  123n    1u)
-vpvazf pvazb  pvaza  pwl(0 0  10.5625u 0  10.5645u {-correction}  10.6875u {-correction}  10.6895u 0
-+                             11.5625u 0  11.5645u {-correction}  11.6875u {-correction}  11.6895u 0
-+                             20.5625u 0  20.5645u {-correction}  20.6875u {-correction}  20.6895u 0
-+                             21.5625u 0  21.5645u {-correction}  21.6875u {-correction}  21.6895u 0)
-rpvaz  pvazb  pvaz   50
+rpvaz  pvaza  pvaz   50
 
 vpvazn pvazna 0      pulse({vdd}  0      500n   2n  2n  248n    1u)
-vpvaznf pvaznb pvazna pwl(0 0  10.5u 0  10.502u {correction}  10.75u {correction}  10.752u 0
-+                             11.5u 0  11.502u {correction}  11.75u {correction}  11.752u 0
-+                             20.5u 0  20.502u {correction}  20.75u {correction}  20.752u 0
-+                             21.5u 0  21.502u {correction}  21.75u {correction}  21.752u 0)
-rpvazn pvaznb pvazn  50
+rpvazn pvazna pvazn  50
 
 * gain code 0: every enable on
 ven    ena    0      {vdd}

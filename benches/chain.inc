@@ -28,6 +28,8 @@ adac   [paz1_d paz2_d pazn_d ps_d pvaz_d pvazn_d en3_d en2_d en1_d valid_d] [paz
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 .model sequencer  d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"])
 
-* the stage, VOUT loaded by the ADC's 2 pF
+* the stage, VOUT loaded by the ADC's 2 pF and VCM by the largest load
+* of its stated range
 xdut   vdd 0 vin vout vcm ibias paz1 paz2 pazn ps pvaz pvazn en1 en2 en3 baseband
 cload  vout   0      2p
+cvcm   vcm    0      2p

@@ -1,6 +1,6 @@
-* loopgain: op-amp loop gains in place, three phase states
+* loopgain: every feedback loop in place, three phase states
 * ------------------------------------------------------------------
-* loopgain.sp   op-amp loop gains in place, each phase state
+* loopgain.sp   feedback loop gains in place, each phase state
 * ------------------------------------------------------------------
 .include $ROOT/cells/vtoi.sp
 .include $ROOT/cells/hdc.sp
@@ -16,9 +16,11 @@ vdd    vdd    0      {vdd}
 iibias vdd    ibias  10u
 ribias vdd    ibias  10meg
 
-* input at VCM through 1 kohm, VOUT loaded by the ADC's 2 pF
-rs     vcm    vin    1k
+* input at VCM through 1 kohm, VOUT loaded by the ADC's 2 pF, VCM by
+* the largest load of its stated range (2 pF) in the vcm_max probe only
+rs     core4  vin    1k
 cload  core3  0      2p
+cvcm   core4  0      1f
 
 * phase levels of the sample state, altered per state below
 vpaz1  paz1s  0      0
@@ -40,7 +42,6 @@ ven3   en3s   0      {vdd*(gcode==0)}
 * references and bias
 xvx    vdd 0 vx vxdiv
 xbias  vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 biasmir
-xvcm   vdd 0 ib4 vcm vcmdiv
 
 * phase and enable drivers
 xd1    vdd 0 paz1s  paz1  phdrv
@@ -60,7 +61,7 @@ xd9    vdd 0 en3s   en3   phdrv
 xa1    vdd 0 vx x1 amp1 ib1 opamp
 vz1    core1  amp1   dc 0 ac 0
 iz1    0      core1  dc 0 ac 0
-xcore1 vdd 0 vx vcm vin s2 ib5 en1 en2 en3 pvaz pvazn x1 core1 vtoi_core
+xcore1 vdd 0 vx core4 vin s2 ib5 en1 en2 en3 pvaz pvazn x1 core1 amp5 core5 vtoi_core
 
 * A2 and hdc, core2 is O
 xa2    vdd 0 vx x2 amp2 ib2 opamp
@@ -72,7 +73,19 @@ xcore2 vdd 0 vx s2 s3 paz1 paz2 pazn ps x2 core2 hdc_core
 xa3    vdd 0 vx s3 amp3 ib3 opamp
 vz3    core3  amp3   dc 0 ac 0
 iz3    0      core3  dc 0 ac 0
-xcore3 vdd 0 vx vcm s3 core3 ib6 itov_core
+xcore3 vdd 0 vx core4 s3 core3 ib6 amp6 core6 itov_core
+
+* VCM buffer, core4 is VCM
+xa4    vdd 0 ref4 fb4 amp4 ib4 opamp
+vz4    core4  amp4   dc 0 ac 0
+iz4    0      core4  dc 0 ac 0
+xcore4 vdd 0 core4 ref4 fb4 vcmdiv_core
+
+* DC sink loops of vtoi (5) and itov (6), core is the sink gate
+vz5    core5  amp5   dc 0 ac 0
+iz5    0      core5  dc 0 ac 0
+vz6    core6  amp6   dc 0 ac 0
+iz6    0      core6  dc 0 ac 0
 
 * estimated wire loads
 cw1    s2     0      30f
@@ -101,7 +114,7 @@ rhold_n  xcore2.n    vx     1g noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vx) v(amp1) v(amp2) v(amp3) v(core1) v(core2) v(core3) i(vz1) i(vz2) i(vz3)
+save v(vx) v(amp1) v(amp2) v(amp3) v(amp4) v(amp5) v(amp6) v(core1) v(core2) v(core3) v(core4) v(core5) v(core6) i(vz1) i(vz2) i(vz3) i(vz4) i(vz5) i(vz6)
 
 * phase levels in the sample, hold and auto-zero states
 set paz1_states  = ( 0 0 1 )
@@ -111,14 +124,15 @@ set ps_states    = ( 1 0 0 )
 set pvaz_states  = ( 0 1 0 )
 set pvazn_states = ( 1 0 1 )
 
-* probes: figure name, op-amp and state of each
-set names  = ( a1_normal a2_sample a3 a1_az a2_hold a2_az )
-set opamps = ( 1         2         3  1     2       2     )
-set states = ( 1         1         1  2     2       3     )
+* probes: figure name, loop, state and VCM load of each
+set names  = ( a1_normal a2_sample a3 vcm_min vcm_max sink_in sink_out a1_az a2_hold a2_az )
+set opamps = ( 1         2         3  4       4       5       6        1     2       2     )
+set states = ( 1         1         1  1       1       1       1        2     2       3     )
+set loads  = ( 1f        1f        1f 1f      2p      1f      1f       1f    1f      1f    )
 
 let state = 0
 let probe = 1
-while probe <= 6
+while probe <= 10
   set name  = $names[$&probe]
   set opamp = $opamps[$&probe]
 
@@ -146,6 +160,7 @@ while probe <= 6
   end
   let {$name}_out_v = {$opplot}.amp{$opamp}
   print {$name}_out_v
+  alter cvcm c = $loads[$&probe]
 
   * voltage injection
   alter vz$opamp acmag = 1

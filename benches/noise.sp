@@ -37,7 +37,7 @@ xd9    vdd    0      en3s   en3    phdrv
 
 * signal path
 xa1    vdd    0      vx     x1     v1     ib1    opamp
-xvtoi  vdd    0      vx     vcm    vin    s2     ib5    en1    en2    en3    pvaz   pvazn  x1     v1     vtoi_core
+xvtoi  vdd    0      vx     vcm    vin    s2     ib5    en1    en2    en3    pvaz   pvazn  x1     v1     sg     sg     vtoi_core
 xa2    vdd    0      vx     x      o      ib2    opamp
 xhdc   vdd    0      vx     s2     s3     paz1   paz2   pazn   ps     x      o      hdc_core
 xitov  vdd    0      vx     vcm    s3     vout   ib3    ib6    itov
@@ -46,8 +46,9 @@ xitov  vdd    0      vx     vcm    s3     vout   ib3    ib6    itov
 cw1    s2     0      30f
 cw2    s3     0      30f
 
-* VOUT loaded by the ADC's 2 pF
+* VOUT loaded by the ADC's 2 pF, VCM by the largest load of its range
 cload  vout   0      2p
+cvcm   vcm    0      2p
 
 * ================================================================
 * frozen sample phase

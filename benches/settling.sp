@@ -66,6 +66,7 @@ ren    ena    en     50
 * ================================================================
 xdut   vdd 0 vin vout vcm ibias paz1 paz2 pazn ps pvaz pvazn en en en baseband
 cload  vout   0      2p
+cvcm   vcm    0      2p
 
 * Full-scale steps about VCM through 1 kohm: +200 mV at 10 us and
 * -200 mV at 20 us, both during the A2 auto-zero ahead of a sample.

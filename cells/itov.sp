@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------
 .subckt itov VDD VSS VX VCM IN OUT IBA IBS
 xa3   VDD   VSS   VX    IN    OUT   IBA   opamp
-xcore VDD   VSS   VX    VCM   IN    OUT   IBS   itov_core
+xcore VDD   VSS   VX    VCM   IN    OUT   IBS   sg    sg    itov_core
 .ends itov
 
-* everything around A3; IN is the summing node S3
-.subckt itov_core VDD VSS VX VCM IN OUT IBS
+* everything around A3, with the DC sink's loop opened at SAMP and SGATE;
+* IN is the summing node S3
+.subckt itov_core VDD VSS VX VCM IN OUT IBS SAMP SGATE
 
 * Rf 50 kohm, nine segments equal to Rin and the replicas
 xrf1  OUT   rf1   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
@@ -26,7 +27,7 @@ xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 
 * DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM; its source
 * output is unused and tied to VDD, where it carries no current
-xdc   VDD   VSS   VX    VCM   IBS   IN    VDD   dcsink
+xdc   VDD   VSS   VX    VCM   IBS   IN    VDD   SAMP  SGATE dcsink
 
 * estimated wire loads
 cw1   IN    VSS   20f

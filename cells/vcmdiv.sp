@@ -1,7 +1,15 @@
 * ------------------------------------------------------------------
 * vcmdiv.sp   buffered mid-supply reference VCM
 * ------------------------------------------------------------------
+* The input pair needs a common mode near 0.35 V at 1.4 V, cold, so the
+* amplifier compares VCM/2 with VDD/4 instead of following VDD/2.
 .subckt vcmdiv VDD VSS IB VCM
+xamp  VDD  VSS  REF  FB   VCM  IB   opamp
+xcore VDD  VSS  VCM  REF  FB   vcmdiv_core
+.ends vcmdiv
+
+* dividers and capacitors; loop-gain benches close the loop through a probe
+.subckt vcmdiv_core VDD VSS VCM REF FB
 
 * reference divider to VDD/4
 xr1   VDD  rt1  VSS sky130_fd_pr__res_high_po w=1 l=100
@@ -35,14 +43,10 @@ xf8  fb3  VSS  VSS sky130_fd_pr__res_high_po w=1 l=100
 xcf1 VCM  FB   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 FB   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* the input pair needs a common mode near 0.35 V at 1.4 V, cold, so the
-* amplifier compares VCM/2 with VDD/4 instead of following VDD/2
-xamp VDD  VSS  REF  FB  VCM  IB  opamp
-
-* output decoupling, part of the stated load range
+* output decoupling, 0.8 pF
 xco  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * estimated wire loads
 cw1  VCM  VSS  50f
 cw2  REF  VSS  10f
-.ends vcmdiv
+.ends vcmdiv_core

@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------
 .subckt vtoi VDD VSS VX VCM IN OUT IBA IBS EN1 EN2 EN3 PVAZ PVAZN
 xa1   VDD   VSS   VX    X1    V1    IBA   opamp
-xcore VDD   VSS   VX    VCM   IN    OUT   IBS   EN1   EN2   EN3   PVAZ  PVAZN X1    V1    vtoi_core
+xcore VDD   VSS   VX    VCM   IN    OUT   IBS   EN1   EN2   EN3   PVAZ  PVAZN X1    V1    sg    sg    vtoi_core
 .ends vtoi
 
-* everything around A1; loop-gain benches close A1's loop through a probe
-.subckt vtoi_core VDD VSS VX VCM IN OUT IBS EN1 EN2 EN3 PVAZ PVAZN X1 V1
+* everything around A1, with the DC sink's loop opened at SAMP and SGATE;
+* loop-gain benches close both loops through probes
+.subckt vtoi_core VDD VSS VX VCM IN OUT IBS EN1 EN2 EN3 PVAZ PVAZN X1 V1 SAMP SGATE
 
 * ================================================================
 * input
@@ -26,7 +27,7 @@ xr8   r7    r8    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
 xr9   r8    S1    VSS        sky130_fd_pr__res_high_po   w=5.73 l=96.8
 
 * Idc = (VCM - VX) / Rin removed at S1 and supplied into IN
-xdc   VDD   VSS   VX    VCM   IBS   S1    IN    dcsink
+xdc   VDD   VSS   VX    VCM   IBS   S1    IN    SAMP  SGATE dcsink
 
 * ================================================================
 * auto-zero of A1

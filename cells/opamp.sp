@@ -18,16 +18,17 @@ xpt5  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 
 xp1   d1   INN  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   pd=400.6 ps=400.6
 xp2   d2   INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   pd=400.6 ps=400.6
 
-* mirror load, W/L 8 so that xn6 (W/L 28) runs at the same current
-* density with 3.5 times the current: no systematic offset
+* mirror load, 32 um2 a device: at 8 um2 its mismatch set most of the
+* op-amp's offset (1.95 mV sigma, now 0.7 mV). W/L 8 keeps xn6 (W/L 28)
+* at the same current density with 3.5 times the current
 xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* second stage, 35 uA
+* second stage, 44 uA
 xn6   OUT  d2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
 xp7   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=35  l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* compensation: Cc 1.35 pF, nulling resistor about 3 kohm (near 1/gm6)
+* compensation: Cc 1.57 pF, nulling resistor about 3 kohm (near 1/gm6)
 xrz   d2   cz   VSS       sky130_fd_pr__res_high_po   w=0.35 l=3
 xcc   cz   OUT            sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 

@@ -65,9 +65,9 @@ the input at the end of the sample window of the same period (500 ns), inverted 
 A change of G[1:0] is taken at the next period start. With CLK stopped every output freezes,
 and VALID has meaning only while the clock runs.
 
-VCM sources about 14 uA into the stage's own replica resistors and is within 4 mV of VDD/2 at the
-three corners with that load. No external load range is specified for VCM yet, because the
-buffer's stability with external capacitance has not been simulated; that check is open.
+VCM sources about 14 uA into the stage's own replica resistors and may carry up to 2 pF of
+external capacitance. Its buffer's phase margin is shown at no external load and at 2 pF, and the
+whole-stage transient and noise testbenches load VCM with 2 pF.
 
 4. Characteristics
 ==================

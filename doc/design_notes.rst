@@ -13,7 +13,8 @@ the unity-gain frequency was -160 to -190 degrees at every corner. The pair's ow
 frequency was about 5 MHz, below the 20 MHz GBW, so the input devices stopped acting as
 transconductors inside the loop's band. The pair is now 200/2 um (the same 400 um2) in weak
 inversion, where fT is about 45 MHz, with a 1.35 pF Miller capacitor and a 3 kohm nulling
-resistor. Unity-gain margin with 2 pF is 66 to 70 degrees (tt, ss_cold, ff_hot).
+resistor. Unity-gain margin with 2 pF was 66 to 70 degrees (tt, ss_cold, ff_hot); note 13
+gives the present sizes.
 
 2. Op-amp systematic offset of 1.3 mV
 =====================================
@@ -83,15 +84,16 @@ With 0.46 pF across each divider unit, the divider's R and C made a pole-zero pa
 A1's loop. Each period A1's normal path reopens at 750 ns after its auto-zero, and the slow tail
 of that pair left V1 a few mV short at the end of the next sample window. The hdc settling bench
 read 1.15 % at tt and 3.9 % at ss_cold. The lead capacitors are now 0.13 pF a unit; settling
-reads 0.30 % at tt and 0.35 % at ss_cold, and A1's smallest margin is 55.6 degrees (ff_hot,
-gain code 0, auto-zero).
+read 0.30 % at tt and 0.35 % at ss_cold after the change, and A1's loop kept at least 55.6
+degrees.
 
 11. DC sink start-up of 20 us
 =============================
 
 The DC sink's loop amplifier had a 2 uA tail, which slewed the 50 pF of sink gates so slowly
-that the stage became ready 20.25 us after the supply ramp at ff_hot. The tail is now 5 uA, and
-the start-up bench reads 9.3 to 12.3 us over the three corners.
+that the stage became ready 20.25 us after the supply ramp at ff_hot. The tail was raised to 5 uA, and
+the start-up bench read 9.3 to 12.3 us over the three corners. Notes 12 and 15 give the cost and
+the tail that was kept.
 
 12. Systematic offset of the DC sink amplifier
 ==============================================
@@ -100,5 +102,38 @@ The first run after the tail change read 31 % function error at ff_hot, gain cod
 input offset near -2.5 mV. The amplifier's mirror load had been sized to the sinks' current
 density at 1 uA a side, and at 2.5 uA a side its diode no longer sat at the loop's gate voltage,
 so the loop held the replica node away from VX by a few mV, which lands on the input one to one.
-The mirror devices are now W/L 1/3.2 for 2.5 uA; the function error at ff_hot, gain code 3 is
-0.5 % and the offset without mismatch is 0.2 to 0.37 mV over the corners.
+The mirror devices were resized to the sinks' density at the new current, which brought the
+function error at ff_hot, gain code 3 back to 0.5 % and the offset without mismatch to 0.2 to
+0.37 mV. The same rule holds for the 3 uA tail of note 15 (W/L 1/5.3 at 1.5 uA a side).
+
+13. Op-amp mismatch set the input offset
+========================================
+
+The offset row read 3.29 to 3.44 mV (tt, 30 samples) against 3 mV. A3's offset reaches the input
+multiplied by (1 + Rf g(S3))/7.94, about 0.5, and a 30-sample run of the op-amp alone gave a sigma
+of 1.95 mV, set mostly by the 8 um2 nMOS mirror (a 32/4 um mirror gave 0.62 mV, a four times
+larger pair only 1.39 mV). The mirror is now 16/2 um (0.71 mV sigma). Its larger gate lowered
+the second pole, so the tail was raised from 20 to 25 uA, the second stage from 35 to 44 uA and
+Cc from 1.35 to 1.57 pF: unity-gain margin with 2 pF is 75, 78 and 70 degrees and GBW 20, 22
+and 18 MHz (tt, ss_cold, ff_hot). The offset row reads 1.93 mV at worst (ss_cold, 30 samples)
+and the supply current 357 uA at tt.
+
+14. Settling reference drifted at 125 C
+=======================================
+
+With the sample switch held closed for 2 us and every auto-zero stopped, V in the reference run
+fell 0.5 mV at ff_hot, because A1's auto-zero capacitor leaks at 125 C and the v-to-i output
+moved with it. That drift, not the cell, made most of the 0.66 % at ff_hot. The reference run
+now stops only A2's auto-zero and keeps A1's running as in operation; the row reads 0.31 %,
+0.32 % and 0.23 % (tt, ss_cold, ff_hot). hdc's SW1 is also 0.3 um long now, which cuts its
+subthreshold leakage at 125 C.
+
+15. DC sink and VCM buffer loop margins
+=======================================
+
+Probing the DC sink loops between their amplifier and the sink gates gave 53 degrees at tt with
+the 5 uA tail of note 11: in weak inversion the tail sets both the slew and the crossing against
+the same 50 pF of gates. The tail is 3 uA, which gives 55.2 degrees at ss_cold and 64 degrees at
+tt, with start-up in 11 to 15 us. The VCM buffer had 74 degrees unloaded but 44 degrees with
+10 pF on VCM at tt; its external load is specified up to 2 pF, where the margin is 59 degrees
+at ff_hot, and the whole-stage benches carry that load.

@@ -121,8 +121,9 @@ configuration.
      - The VCM buffer and the DC sink loops are never checked for stability, and VCM carries
        no load in any bench.
      - risks every row
-     - VCM load range stated in the datasheet; those loops join the loopgain bench.
-     - planned: follower at both ends of the load range and both DC sink loops in loopgain
+     - VCM external load stated as 0 to 2 pF; those loops join the loopgain bench, and the
+       whole-stage benches load VCM with 2 pF.
+     - loopgain bench: vcm_min, vcm_max, sink_in and sink_out at every corner and gain code
    * - S4
      - VALID falls on the edge that starts auto-zero and destroys VOUT, so an ADC sampling on
        that edge has no hold time.
@@ -130,3 +131,21 @@ configuration.
      - VALID ends at 875 ns and SWn opens at 937.5 ns; the ADC samples on the falling edge of
        VALID, and so do the benches.
      - function and thd benches sample at the falling edge of VALID
+
+3. Changes to the plan since the review
+=======================================
+
+The design departs from the reviewed plan in the points below. They have not yet been read by
+reviewers outside the design, and that review is on the pending list.
+
+- The VCM buffer compares VCM/2 with VDD/4 using the stage's op-amp design, because no input
+  pair of the kit's devices takes a common mode of 0.7 V at 1.4 V and -40 C. It replaces the
+  flipped voltage follower.
+- vtoi and itov each take two bias pins (IBA for the op-amp, IBS for the DC sink), so biasmir's
+  six legs serve A1, A2, A3, the VCM buffer and the two DC sinks.
+- In hdc the summing node N floats with Ch during A2's auto-zero, so the previous held value
+  survives the auto-zero in Ch's charge, while A2's output returns to VX.
+- The v-to-i output units carry no lead capacitors, and the divider's lead capacitors are
+  0.13 pF a unit, switched with their enables.
+- The op-amp draws about 72 uA (tail 25 uA, second stage 44 uA) instead of 60 uA, and the stage
+  draws 357 uA at tt against the 340 uA target and the 400 uA limit.

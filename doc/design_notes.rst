@@ -3,7 +3,10 @@ Design notes
 ==============
 
 Each entry is a failure met while the stage was designed, with its cause and the fix that was
-kept. Figures are from schematic simulations at the corner named.
+kept. Every figure is from the schematic (kit device models, junction areas, estimated wire
+loads): from ``signoff sim`` of the bench named at the corner named, from the op-amp's own
+open-loop and 30-seed mismatch decks where the op-amp alone is meant, or from the whole
+``signoff run`` where that is said.
 
 1. Op-amp phase margin below zero
 =================================
@@ -83,7 +86,7 @@ of those nodes is itself 1 Tohm. The decks use 1 Gohm with its noise turned off.
 With 0.46 pF across each divider unit, the divider's R and C made a pole-zero pair near 2.6 MHz in
 A1's loop. Each period A1's normal path reopens at 750 ns after its auto-zero, and the slow tail
 of that pair left V1 a few mV short at the end of the next sample window. The hdc settling bench
-read 1.15 % at tt and 3.9 % at ss_cold. The lead capacitors are now 0.13 pF a unit; settling
+read 1.15 % at tt and 3.9 % at ss_cold. The divider's lead capacitors are now 0.13 pF a unit; settling
 read 0.30 % at tt and 0.35 % at ss_cold after the change, and A1's loop kept at least 55.6
 degrees.
 

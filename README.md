@@ -22,7 +22,38 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run, `signoff run signoff/baseband.toml` of commit 36796b7 by .ci/run
+on a clean clone (2026-12-22), and every one is from the schematic: kit device models, junction
+areas and estimated wire loads, no extracted layout and no model yet. Its last line was SIGNOFF
+OPEN: every row on transistors is met, and the rows of parts not built yet (model, logic bench,
+flow) are on the pending list. The datasheet has the same table.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| whole chain does its job at typical (held samples vs ideal gain x input) | at most 10 % | 1.1452 % | tt gcode=0 | met on the schematic |
+| whole chain does its job at every corner | at most 10 % | 3.6362 % | ss_cold gcode=1 | met on the schematic |
+| input-referred offset after auto-zero, no trim, at 18 dB, \|mean\|+3 sigma | at least -3, at most 3 mV | -1.9349 mV | ss_cold, 3sigma of 30 samples | met on the schematic |
+| each gain step within 0.5 dB of nominal 0, 6, 12, 18 dB | at most 0.5 dB | 0.34373 dB | ss_cold gcode=0 | met on the schematic |
+| THD at 400 mVpp out, 15.625 kHz, 128 coherent samples, each gain | at most -45 dB | -55.961 dB | ss_cold gcode=1 | met on the schematic |
+| THD stretch goal under the same conditions | at most -50 dB | -55.961 dB | ss_cold gcode=1 | met on the schematic (stretch) |
+| half-delay cell output settling error at the end of one half period | at most 0.4 % | 0.32214 % | ss_cold | met on the schematic |
+| op-amp phase margin, each instance, each phase, real load, each gain | at least 55 deg | 55.248 deg | ss_cold gcode=3 | met on the schematic |
+| supply current (VDD pin plus IBIAS), clock running | at most 400 uA | 352.69 uA | tt | met on the schematic |
+| power-up: end of supply ramp to valid held output | at most 20 us | 15.254 us | ss_cold | met on the schematic |
+| real-number model gain against transistors, each step | at most 0.2 dB | not measured | - | not measured |
+| input-referred noise at 18 dB, 10 Hz to 100 kHz, from .noise (omits sampled noise) | at most 60 uV | 120.67 uV | ff_hot gcode=3 | missed on the schematic (stretch) |
+| sequencer self-checking bench around the model: failures | at most 0  | not measured | - | not measured |
+| Icarus reset test: outputs unknown after reset | at most 0  | not measured | - | not measured |
+| worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured | - | not measured |
+| routing, DRC and antenna violations after the stock flow | at most 0  | not measured | - | not measured |
+
+The noise figure is an estimate from .noise of the stage frozen in its sample state: it omits
+sampled noise and keeps the flicker noise that auto-zero removes in operation. That run took
+709 s for `signoff run` and about 13 minutes for the whole of .ci/run on 8 cores.
+
+The held output of the same run at tt, 0 dB, with a 15.625 kHz tone:
+
+![held output, tt](doc/img/held_output_tt.png)
 
 ## Pins
 

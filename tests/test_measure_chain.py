@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from synthetic import fails, figures, PERIOD, pulse, ROOT, VCM, VDD
+from synthetic import fails, figures, held_columns, PERIOD, ROOT, VDD, write_columns
 
 from measure.waveform import read, write
 
@@ -16,35 +16,16 @@ from measure.waveform import read, write
 # ------------------------------------------------------------------
 # Synthetic chain
 # ------------------------------------------------------------------
-# Per period: v(ps) high from 0.1 to 0.4 us, the output steps to its new
-# value at 0.5 us, v(valid) high from 0.45 to 0.95 us. The rising edge of
-# v(valid) therefore still sees the previous sample.
+# Each period's held output is held(input at the end of its sample window).
 def write_chain(path, periods, tone, amplitude, held, invert_valid=False, drop=None):
     starts = np.arange(periods) * PERIOD
     sample_ends = starts + 0.4e-6
     angles = 2 * np.pi * tone * sample_ends
     outputs = held(amplitude * np.sin(angles), angles)
 
-    ps_times, ps_levels = pulse(starts + 0.1e-6, sample_ends)
-    valid_times, valid_levels = pulse(starts + 0.45e-6, starts + 0.95e-6)
-    out_times = np.concatenate([starts + 0.5e-6, starts + 0.51e-6])
-    out_levels = np.concatenate([np.concatenate([[0], outputs[:-1]]), outputs])
-    order = np.argsort(out_times)
-
-    grid = np.concatenate([np.arange(0, periods * PERIOD, 20e-9), ps_times, valid_times, out_times])
-    time = np.unique(np.round(grid / 1e-12)) * 1e-12
-    valid = np.interp(time, valid_times, valid_levels)
-    columns = {
-        "time": time,
-        "v(vin)": VCM + amplitude * np.sin(2 * np.pi * tone * time),
-        "v(vcm)": np.full_like(time, VCM),
-        "v(vout)": VCM + np.interp(time, out_times[order], out_levels[order]),
-        "v(ps)": np.interp(time, ps_times, ps_levels),
-        "v(valid)": VDD - valid if invert_valid else valid,
-    }
-    columns.pop(drop, None)
-    write(path, columns)
-
+    columns = held_columns(starts, sample_ends, outputs, periods * PERIOD,
+                           lambda time: amplitude * np.sin(2 * np.pi * tone * time))
+    write_columns(path, columns, invert_valid, drop)
 
 def inverting(gain):
     return lambda inputs, angles: -gain * inputs

@@ -2,16 +2,13 @@
 # test_measure_offset.py   input-referred offset from held samples
 # ------------------------------------------------------------------
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from synthetic import fails, PERIOD, pulse, ROOT, VCM, VDD
-
-from measure.waveform import write
+from synthetic import fails, figures, held_columns, PERIOD, ROOT, VDD, write_columns
 
 GAIN    = 10 ** (18 / 20)
 PERIODS = 24
@@ -20,34 +17,15 @@ PERIODS = 24
 # ------------------------------------------------------------------
 # Synthetic offset run
 # ------------------------------------------------------------------
-# Per period: v(ps) high from 0.1 to 0.4 us, the output steps to its held
-# value at 0.5 us, v(valid) high from 0.45 to 0.95 us. The held output of
-# period k is output(t) at that period's v(valid) fall; VIN sits at VCM
-# plus a fixed DC error.
+# The held output of period k is output(t) at that period's v(valid) fall;
+# VIN sits at VCM plus a fixed DC error.
 def write_offset(path, output, vin_error=0.0, invert_valid=False, drop=None):
     starts = np.arange(1, PERIODS + 1) * PERIOD
     outputs = output(starts + 0.95e-6)
 
-    ps_times, ps_levels = pulse(starts + 0.1e-6, starts + 0.4e-6)
-    valid_times, valid_levels = pulse(starts + 0.45e-6, starts + 0.95e-6)
-    out_times = np.concatenate([starts + 0.5e-6, starts + 0.51e-6])
-    out_levels = np.concatenate([np.concatenate([[0], outputs[:-1]]), outputs])
-    order = np.argsort(out_times)
-
-    grid = np.concatenate([np.arange(0, (PERIODS + 1) * PERIOD, 20e-9), ps_times, valid_times, out_times])
-    time = np.unique(np.round(grid / 1e-12)) * 1e-12
-    valid = np.interp(time, valid_times, valid_levels)
-    columns = {
-        "time": time,
-        "v(vin)": np.full_like(time, VCM + vin_error),
-        "v(vcm)": np.full_like(time, VCM),
-        "v(vout)": VCM + np.interp(time, out_times[order], out_levels[order]),
-        "v(ps)": np.interp(time, ps_times, ps_levels),
-        "v(valid)": VDD - valid if invert_valid else valid,
-    }
-    columns.pop(drop, None)
-    write(path, columns)
-
+    columns = held_columns(starts, starts + 0.4e-6, outputs, (PERIODS + 1) * PERIOD,
+                           lambda time: np.full_like(time, vin_error))
+    write_columns(path, columns, invert_valid, drop)
 
 # output of a stage with input offset `offset`, reached with 1 us steps
 # after an auto-zero transient of `size` decaying by `ratio` a period
@@ -60,12 +38,6 @@ def run(directory, *arguments):
     return subprocess.run([sys.executable, "-m", "measure.offset", *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 # ------------------------------------------------------------------

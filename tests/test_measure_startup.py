@@ -9,9 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from synthetic import fails, PERIOD, pulse, ROOT, VCM, VDD
-
-from measure.waveform import write
+from synthetic import fails, held_columns, PERIOD, ROOT, VDD, write_columns
 
 INPUT  = 0.098
 FIRST  = 2
@@ -21,35 +19,16 @@ LAST   = 44
 # ------------------------------------------------------------------
 # Synthetic start-up
 # ------------------------------------------------------------------
-# Periods FIRST to LAST run after reset. Per period: v(ps) high from 0.1 to
-# 0.4 us, the output steps to its new held value at 0.5 us, v(valid) high
-# from 0.45 to 0.95 us. The held value of period k is -INPUT plus the
-# error(t) returned for the v(valid) fall of that period.
+# Periods FIRST to LAST run after reset. The held value of period k is
+# -INPUT plus the error(t) returned for the v(valid) fall of that period.
 def write_startup(path, error, invert_valid=False, drop=None):
     starts = np.arange(FIRST, LAST + 1) * PERIOD
     outputs = -INPUT + error(starts + 0.95e-6)
 
-    ps_times, ps_levels = pulse(starts + 0.1e-6, starts + 0.4e-6)
-    valid_times, valid_levels = pulse(starts + 0.45e-6, starts + 0.95e-6)
-    out_times = np.concatenate([starts + 0.5e-6, starts + 0.51e-6])
-    out_levels = np.concatenate([np.concatenate([[0], outputs[:-1]]), outputs])
-    order = np.argsort(out_times)
-
-    grid = np.concatenate([np.arange(0, (LAST + 1) * PERIOD, 20e-9), ps_times, valid_times, out_times])
-    time = np.unique(np.round(grid / 1e-12)) * 1e-12
-    valid = np.interp(time, valid_times, valid_levels)
-    columns = {
-        "time": time,
-        "v(vin)": np.full_like(time, VCM + INPUT),
-        "v(vcm)": np.full_like(time, VCM),
-        "v(vout)": VCM + np.interp(time, out_times[order], out_levels[order]),
-        "v(ps)": np.interp(time, ps_times, ps_levels),
-        "v(valid)": VDD - valid if invert_valid else valid,
-        "v(vdd)": np.minimum(time / 10e-6, 1) * VDD,
-    }
-    columns.pop(drop, None)
-    write(path, columns)
-
+    columns = held_columns(starts, starts + 0.4e-6, outputs, (LAST + 1) * PERIOD,
+                           lambda time: np.full_like(time, INPUT))
+    columns["v(vdd)"] = np.minimum(columns["time"] / 10e-6, 1) * VDD
+    write_columns(path, columns, invert_valid, drop)
 
 # 300 mV decaying with 2 us from `start`: within 2 mV from start + 10.02 us,
 # so the first ready v(valid) fall is at start + 10.95 us

@@ -65,8 +65,8 @@ xnx2  nxm   na    VSS   VSS  sky130_fd_pr__nfet_01v8     w=7.5  l=20 ad=2.18  as
 
 * Replica and SNK bottoms are 48/60 each (2880 um2, gm/Id about 9):
 * sigma(dVT) 0.09 mV gives 0.24 % at 3 sigma. Their gate charge sets
-* the dominant pole of the loop (80 kHz crossing, 73 degrees at tt) and
-* the 2 uA tail slews it, so start-up takes about 12 us.
+* the dominant pole of the loop (64 degrees at tt, 55 at ss_cold) and
+* the 3 uA tail slews it, so start-up takes 11 to 15 us.
 
 * replica
 xmr1  dr    GATE  mr1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58

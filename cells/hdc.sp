@@ -25,7 +25,8 @@ xcaz  X    P    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xch   O    N    sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * switches, all at VX when closed
-* SW1: its charge at X is the residual offset, 0.16 mV at tt (limit 0.2)
+* SW1: its charge at X is the residual offset, so it is small; 0.3 um
+* long to cut its subthreshold leakage onto CAZ at 125 C
 xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  ad=0.145 as=0.145 pd=1.58 ps=1.58
 * SW2: deliberately weak (12 to 17 kohm). Its resistance in series with
 * CAZ is a zero that hides CAZ from the auto-zero loop near crossover

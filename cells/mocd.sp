@@ -4,13 +4,13 @@
 .subckt mocd VDD VSS A B EN1 EN2 EN3
 
 * Every unit is the stage's common SM device (7.5 uS at tt). Its lead
-* capacitor (0.46 pF, zero at g/C = 2.6 MHz) cancels the S1 pole of
-* A1's feedback network, C = C(S1) * g * Rin with C(S1) about 1.2 pF.
-* A disabled unit must also drop its capacitor, or the ratio falls to
-* 8/8 at high frequency, so each capacitor sits behind its own enable
-* switch. The switch is long (about 27 kohm at tt) on purpose: it
-* isolates the eight output-device capacitors from A1 in auto-zero,
-* which lifts that loop's margin from 44 to 64 degrees.
+* capacitor is 0.13 pF: it lifts A1's feedback factor near crossover,
+* while a full cancellation of the S1 pole (0.46 pF) left a slow
+* pole-zero pair at 2.6 MHz that hdc's sample window could not wait
+* out. A disabled unit must also drop its capacitor, or the ratio falls
+* to 8/8 at high frequency, so each capacitor sits behind its own enable
+* switch, long (about 27 kohm at tt) to keep the capacitors off A1 in
+* auto-zero.
 
 * group 0, always on
 xu0   A    VDD  B    VSS  sky130_fd_pr__nfet_01v8    w=1    l=16   ad=0.29 as=0.29 pd=2.58 ps=2.58

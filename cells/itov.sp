@@ -29,7 +29,7 @@ xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 * output is unused and tied to VDD, where it carries no current
 xdc   VDD   VSS   VX    VCM   IBS   IN    VDD   SAMP  SGATE dcsink
 
-* estimated wire loads
+* estimated wire loads, the op-amp output's among them
 cw1   IN    VSS   20f
-cw2   OUT   VSS   20f
+cw2   OUT   VSS   30f
 .ends itov_core

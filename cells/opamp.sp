@@ -28,12 +28,17 @@ xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 
 xn6   OUT  d2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
 xp7   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=35  l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* compensation: Cc 1.57 pF, nulling resistor about 3 kohm (near 1/gm6)
-xrz   d2   cz   VSS       sky130_fd_pr__res_high_po   w=0.35 l=3
+* compensation: Cc 1.57 pF, nulling resistor about 9 kohm
+* The resistor sits well above 1/gm6 so that its left-half-plane zero
+* lands near the unity-gain frequency where gm6 is least (ss, 125 C,
+* 1.4 V); 3.9 kohm left A2 47.7 deg in auto-zero and A3 52.4 deg there.
+* Cold, the zero falls under the GBW: alone in unity gain the op-amp has
+* 48 deg with 2 pF at ss_cold, so every instance is judged in place.
+xrz   d2   cz   VSS       sky130_fd_pr__res_high_po   w=0.35 l=8
 xcc   cz   OUT            sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 
-* estimated wire loads
-cw1   d2   VSS  5f
-cw2   OUT  VSS  10f
-cw3   tail VSS  5f
+* No wire loads here: the drawn copy in hdc must match its layout
+* device for device. Output and input loads sit with the undrawn
+* instances in their parents; the inner nets d2 and tail carry 1.6 pF
+* and 0.6 pF of devices, so 5 fF of wire is under 1 % on either.
 .ends opamp

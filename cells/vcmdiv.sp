@@ -46,7 +46,7 @@ xcf2 FB   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * output decoupling, 0.8 pF
 xco  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* estimated wire loads
-cw1  VCM  VSS  50f
+* estimated wire loads, the buffer output's among them
+cw1  VCM  VSS  60f
 cw2  REF  VSS  10f
 .ends vcmdiv_core

@@ -74,9 +74,9 @@ xo6   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  
 xo7   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xo8   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* estimated wire loads
+* estimated wire loads, the op-amp output's among them
 cw1   S1    VSS   20f
-cw2   V1    VSS   20f
+cw2   V1    VSS   30f
 cw3   X1    VSS   5f
 cw4   P1    VSS   5f
 cw5   OUT   VSS   20f

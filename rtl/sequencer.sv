@@ -27,8 +27,12 @@ module sequencer (
   logic [2:0] next_phase;
   assign next_phase = phase + 3'd1;
 
+  // enables of the gain code
+  logic [3:1] code_en;
+  assign code_en = {gain == 2'd0, gain <= 2'd1, gain <= 2'd2};
+
   // rising-edge bank: edges at 0, 125, 500, 750, 875 ns
-  logic       paz1, paz2, ps_rise_half, pvazn, valid;
+  logic       paz1, paz2, ps_rise_half, pvazn, valid, skip;
   logic [3:1] en;
   always_ff @(posedge clk or negedge run)
     if (!run) begin
@@ -38,6 +42,7 @@ module sequencer (
       ps_rise_half <= 1'b0;
       pvazn        <= 1'b0;
       valid        <= 1'b0;
+      skip         <= 1'b0;
       en           <= 3'b111;
     end else begin
       phase        <= next_phase;
@@ -45,9 +50,16 @@ module sequencer (
       paz2         <= (next_phase == 3'd0);
       ps_rise_half <= (next_phase >= 3'd1) && (next_phase <= 3'd3);
       pvazn        <= (next_phase != 3'd4) && (next_phase != 3'd5);
-      valid        <= (next_phase == 3'd6);
-      if (next_phase == 3'd0)
-        en <= {gain == 2'd0, gain <= 2'd1, gain <= 2'd2};
+      valid        <= (next_phase == 3'd6) && !skip;
+
+      // The code is taken at 500 ns, as the sample ends, so that A1's
+      // auto-zero that follows serves the new code. A1's normal path then
+      // closes at 750 ns with the new current, inside VALID of the old
+      // conversion, so VALID stays low for that one conversion.
+      if (next_phase == 3'd4) begin
+        en   <= code_en;
+        skip <= (code_en != en);
+      end
     end
 
   // falling-edge bank: edges at 187.5, 562.5, 687.5, 937.5 ns

@@ -14,8 +14,12 @@ vdd    vdd    0      {vdd}
 iibias vdd    ibias  10u
 ribias vdd    ibias  10meg
 
-* clock 8 MHz through 50 ohm, 2 ns edges; reset released at 2 us
-vclk   clks   0      pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+* clock 8 MHz through 50 ohm, 2 ns edges; reset released at 2 us. A
+* bench may stop it at clock_stop, held at clock_hold.
+.param clock_stop = 1
+.param clock_hold = 0
+vclk   clkrun 0      pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+bclk   clks   0      v = time < clock_stop ? v(clkrun) : clock_hold
 rclk   clks   clk    50
 vrst   rsts   0      pwl(0 0 2u 0 2.002u {vdd})
 rrst   rsts   rst    50

@@ -5,6 +5,15 @@
 .include $ROOT/cells/vcmdiv.sp
 .include $ROOT/cells/baseband.sp
 
+* Leaf cells, for configurations that do not supply them. Signoff drops
+* these copies of the cells that a configuration lists.
+.include $ROOT/cells/opamp.sp
+.include $ROOT/cells/vxdiv.sp
+.include $ROOT/cells/biasmir.sp
+.include $ROOT/cells/dcsink.sp
+.include $ROOT/cells/mocd.sp
+.include $ROOT/cells/phdrv.sp
+
 * supply and bias: 10 uA into IBIAS from a 10 Mohm source
 vdd    vdd    0      {vdd}
 iibias vdd    ibias  10u

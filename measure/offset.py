@@ -32,14 +32,19 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=16, help="held samples to read")
     parser.add_argument("--tolerance", type=float, default=20e-6, help="settled step in V")
     parser.add_argument("--average", type=int, default=4, help="settled samples averaged")
+    parser.add_argument("--output", action="store_true",
+                        help="report the output offset at any gain code (outoffset.dat)")
     options = parser.parse_args(argv)
 
-    wave = read(run_file("offset.dat"))
+    wave = read(run_file("outoffset.dat" if options.output else "offset.dat"))
     held = held_samples(wave, supply(), options.after, options.count)
     offset, start = input_offset(held.outputs, options.tolerance, options.average)
 
     # auto-zero converged after the first start periods
-    report("vos_in_mv", offset * 1e3)
+    if options.output:
+        report("vos_out_mv", -offset * NOMINAL_GAIN * 1e3)
+    else:
+        report("vos_in_mv", offset * 1e3)
     report("vin_dc_mv", np.mean(held.inputs[start:]) * 1e3)
     report("converged_periods", start + 1)
 

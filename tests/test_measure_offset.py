@@ -58,6 +58,16 @@ def test_reads_only_after_convergence(tmp_path):
     assert result["vos_in_mv"] == pytest.approx(1.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("offset", [-2e-3, 0.5e-3])
+def test_output_offset(tmp_path, offset):
+    # a settled held output of `offset`, read from outoffset.dat at any code
+    write_offset(tmp_path / "outoffset.dat", lambda time: offset + 0.02 * 0.1 ** (time / PERIOD))
+    result = figures(run(tmp_path, "--output"))
+    assert result["vos_out_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+    assert "vos_in_mv" not in result
+    fails(run(tmp_path), "offset.dat: file not found")
+
+
 def test_input_dc_error(tmp_path):
     write_offset(tmp_path / "offset.dat", converging(0.2e-3), vin_error=0.25e-3)
     assert figures(run(tmp_path))["vin_dc_mv"] == pytest.approx(0.25, abs=1e-6)

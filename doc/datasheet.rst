@@ -35,7 +35,7 @@ VCM        output     VDD/2, buffered; reference for the mixer and the ADC
 IBIAS      input      10 uA sunk into the pin, the only bias of the stage
 CLK        input      8 MHz, both edges used
 RST_N      input      low: both auto-zeroed op-amps held in auto-zero, VALID low
-G[1:0]     input      gain code, 0 to 3 for 0, 6, 12, 18 dB; taken at the period start
+G[1:0]     input      gain code, 0 to 3 for 0, 6, 12, 18 dB; taken at 500 ns of a period
 VALID      output     high while VOUT holds a valid sample
 =========  =========  ============================================================
 
@@ -62,8 +62,14 @@ Window (ns)     Closed               Action
 The ADC may sample VOUT on the falling edge of VALID, which is where every testbench samples
 it. VOUT is destroyed by the auto-zero that starts 125 ns later. A held sample corresponds to
 the input at the end of the sample window of the same period (500 ns), inverted and scaled by G.
-A change of G[1:0] is taken at the next period start. With CLK stopped every output freezes,
-and VALID has meaning only while the clock runs.
+With CLK stopped every output freezes, and VALID has meaning only while the clock runs.
+
+G[1:0] is taken at 500 ns, as the sample window closes, and the divider's enables change there,
+so A1's auto-zero that follows serves the new code and the next sample uses it. A1's normal path
+then closes at 750 ns with the new current while VOUT still shows the sample taken with the old
+code, so VALID stays low for that one conversion. Every conversion that VALID marks therefore
+belongs wholly to one code, and the first one with a new code comes one period after the code
+is taken.
 
 VCM sources about 14 uA into the stage's own replica resistors and may carry up to 2 pF of
 external capacitance. Its buffer's phase margin is shown at no external load and at 2 pF, and the
@@ -72,13 +78,50 @@ whole-stage transient and noise testbenches load VCM with 2 pF.
 4. Characteristics
 ==================
 
-The figures below are from schematic simulations (kit device models, junction areas and
-estimated wire loads) of the run named in the table; no layout has been extracted yet. The
-sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -40 C) and ff_hot (ff, 1.95 V,
-125 C). Where a figure misses its limit this is stated.
+The figures below come from the run named in the table. The half-delay cell with A2 is simulated
+as its extracted layout (C-only extraction by Magic); every other block is a schematic with kit
+device models, junction areas and estimated wire loads. The sign-off corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.4 V, -40 C, R and C high), ff_hot (ff, 1.95 V, 125 C, R and C low),
+ss_hot_lv (ss, 1.4 V, 125 C, R and C low) and ff_hot_lv (ff, 1.4 V, 125 C, R and C high).
+Where a figure misses its limit this is stated.
 
 .. include:: characteristics.rst
 
-The noise figure is an estimate from a .noise analysis of the stage frozen in its sample state.
-It omits sampled and aliased noise, and it keeps the flicker noise of A1 and A2 that their
+The noise row, when run, is an estimate from a .noise analysis of the stage frozen in its sample
+state. It omits sampled and aliased noise, and it keeps the flicker noise of A1 and A2 that their
 auto-zero removes in operation, so it is not a measurement of the sampled stage.
+
+5. Modes
+========
+
+The figures of this section are recorded by the make targets named, with the half-delay cell
+extracted and every other block a schematic. They are not sign-off rows.
+
+The recovery and hold figures are listed below.
+
+==================================  ==========================================  ===============
+Mode                                Figure                                      Record
+==================================  ==========================================  ===============
+Overload, 18 dB, 3 x full scale     3 (tt), 4 (ss_cold), 9 (ss_hot_lv)          make overload
+for 4 us                            conversions to within 0.4 % of full scale
+Clock stopped 800 ns into a period  VOUT droop over 10 us: 9.9 mV (ff_hot),     make clockstop
+                                    6.0 mV (ff_hot_lv); VALID stays high
+Gain change                         VALID low for one conversion; see row       signoff run
+                                    gain_change
+==================================  ==========================================  ===============
+
+After a burst the DC sink loops and A1's auto-zero recover over a few periods, so a receiver's
+gain control should discard that many conversions after an overload. With the clock stopped the
+held value rests on Ch alone and droops with the junction leakage of its switches, so VALID has
+meaning only while the clock runs.
+
+6. Layout
+=========
+
+The half-delay cell with A2 is drawn by a klayout.db script. The input pair and its mirror are
+in common centroid with dummies, the M1 and M2 units interleave in one array with dummy ends, and
+CAZ and Ch sit side by side in a ring of dummy MIM units. The held nodes X, P and N are kept
+apart from O and the phase lines.
+
+.. image:: img/hdc_layout.png
+   :width: 600

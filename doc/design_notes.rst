@@ -6,7 +6,8 @@ Each entry is a failure met while the stage was designed, with its cause and the
 kept. Every figure is from the schematic (kit device models, junction areas, estimated wire
 loads): from ``signoff sim`` of the bench named at the corner named, from the op-amp's own
 open-loop and 30-seed mismatch decks where the op-amp alone is meant, or from the whole
-``signoff run`` where that is said.
+``signoff run`` where that is said. Notes 16 to 21 and 30 to 35 are on the drawn cell, and their
+figures come from its DRC decks, its LVS match or its Magic extraction, as each says.
 
 1. Op-amp phase margin below zero
 =================================
@@ -72,7 +73,7 @@ about a third. With Ch = 1 pF the cell settled to 0.55 % only. Ch is 0.75 pF.
 
 With a wide switch to VX, CAZ loaded A2 directly in auto-zero and the margin was 51 degrees at
 ss_cold. SW2 is now a weak 0.42/0.5 um device, whose resistance with CAZ makes a zero near
-crossover; the margin is 61 degrees there.
+crossover; the margin is 61 degrees there. Note 24 gives the present switch sizes.
 
 9. Declared DC paths of 1 Tohm
 ==============================
@@ -140,3 +141,364 @@ the same 50 pF of gates. The tail is 3 uA, which gives 55.2 degrees at ss_cold a
 tt, with start-up in 11 to 15 us. The VCM buffer had 74 degrees unloaded but 44 degrees with
 10 pF on VCM at tt; its external load is specified up to 2 pF, where the margin is 59 degrees
 at ff_hot, and the whole-stage benches carry that load.
+
+16. Dummy gates of the wide rows left floating
+==============================================
+
+The first LVS match of the drawn cell found 13 nfet_01v8 and 13 pfet_01v8_lvt groups in the
+layout against 9 and 5 in the schematic. Every end dummy of the rows with 4 to 12.5 um fingers
+had a gate net of its own, so it was no shorted dummy and stood as an extra device. The li strip
+that ties a dummy's gate head to its outer source or drain began 0.035 um above the end of that
+column's li, which stops 0.08 um past the last contact and so below the top of a wide finger.
+The strip now starts at the middle of the column. The switch rows, whose contacts reach near
+the top of the diffusion, were tied already.
+
+17. Met3 spacing at a shared track
+==================================
+
+The first DRC run gave one m3.2 in the KLayout deck and ten met3.2 in Magic's full rules, all at
+one channel track: a strap from the switch block and a drop from the capacitor array, both on
+the same net, ended 0.06 um apart. Where two met3 ends meet one track less than 1.2 um apart,
+the gap between them is now filled with met3 over the track. Straps and drops of different nets
+cannot meet: the capacitor row is moved right in 0.5 um steps until no drop comes within 1 um of
+another net's strap.
+
+18. MIM top plates counted as wiring
+====================================
+
+The first extraction held 1077 fF of wiring, 99 fF of it between X and P, 71 fF between cz and
+O and 34 fF between O and N, each across one of the cell's own capacitors. Magic counts met4
+over a bottom plate as met4-to-met3 wiring even where the capacitor layer lies between them,
+about 0.087 fF/um2: Magic's extraction of a lone 20 um unit read 34.7 fF with a whole met4 sheet
+and 6.1 fF with one 2 um strip. That adds about 4.5 % to each of CAZ, Cc and Ch in every
+simulation of the extracted cell. The top plates are now met4 fingers 1 um wide at 4 um pitch
+with a spine, which gave 65, 47 and 23 fF, and the settling error at ss_hot_lv went from 4.92 %
+to 4.69 % (extracted, settling bench of the hdc configuration).
+
+19. Settling of the extracted cell at 1.4 V and 125 C
+=====================================================
+
+With the present sizes the extracted cell misses the settling row at the two hot corners at
+1.4 V. The whole ``signoff run`` of the hdc configuration reads 0.296, 0.257, 0.332, 4.72 and
+1.82 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (extracted; limit 0.4 %). The same bench
+on the schematic without wire loads reads 0.393, 0.349, 0.141, 4.64 and 1.73 %, so the misses
+are the sizes', and the drawing costs 0.08 and 0.09 points there. The transistor blocks hang
+from the routing channel, which shortened the held nodes' straps and took the wiring from 1004
+to 937 fF; Cc beside the transistors then brought it to 952 fF and the area from 24153 to
+22737 um2. The order of the channel tracks moved ss_hot_lv by 0.3 points: with O between X and
+P it reads 4.72 %, and two orders that put O away from X (4 to 6 fF between them instead of
+11.6 fF) read 4.88 and 4.98 %. New sizes go into the size table of the drawing script, which
+redraws every device, unit and capacitor from it.
+
+20. Off-grid shapes after a size change
+=======================================
+
+Trials of the size table with other sizes (larger and smaller op-amp devices, odd finger counts,
+10 and 12 units of M1 and M2, CAZ in 4 units, Cc in 2) each passed DRC and LVS but one, which
+gave x.1b OFFGRID on every layer: 5288 licon and 4664 mcon vertices among them. Its xp7 of
+50 um in 6 fingers made the block's height a fraction of a grid step, and the offset that hangs
+each block from the channel carried it to every shape of the block. The offsets are now rounded
+to the 5 nm grid like every shape, and the same trial passes.
+
+21. Chain function error with the extracted cell
+================================================
+
+With the extracted cell in the chain, the function bench reads 3.15 to 3.71 % at tt and 2.22 to
+2.88 % at ss_cold over the four gain codes, where the schematic without wire loads reads 0.80
+to 1.35 % at tt; the row allows 10 %. At tt, gain code 0, the held output's gain fell from
+-0.981 to -0.968 and its offset moved from -1.7 to -4.1 mV. Runs of the same deck with parts of
+the extracted wiring taken out read 2.91 % without the wiring of X, 1.68 % without that of N and
+0.86 % without any, while merging the fingers back into single devices changed nothing, so the
+wiring on the held nodes, not the drawing of the devices, makes the difference. Of X's 95 fF
+outside CAZ, 32 fF is to the pair's own d1 and tail; of N's 50 fF, 22 fF is to O over Ch's
+fingers and 19 fF to VSS, most of it Ch's bottom plate.
+
+22. hdc settling hot at 1.4 V
+=============================
+
+The settling bench read 4.58 % at ss_hot_lv and 1.76 % at ff_hot_lv, both from the first cell,
+which had been sized at ss_cold. At ss_hot_lv (Rin low) full scale is about 4.4 uA, 0.84 of the
+saturation current of eight 1/16 um units there, so a rising step took O 207 mV above VX, where
+the units' conductance was 12 uS. The slow root of the sample loop, near
+Ch/g1 + (gs + g1)/(wu g1), grew to about 100 ns. The units are now 1.1/16 um (three quarters of
+saturation there) and Ch is 0.53 pF. The rising step at ss_hot_lv settles to 0.04 % and the cell's
+own time constant there is under 50 ns. A smaller Ch was tried: at 0.41 pF the pole at S2 (about
+1.2 pF) comes ahead of the Ch zero and A2's sample margin fell to 57 degrees at ss_hot_lv.
+
+23. Op-amp margin hot at 1.4 V
+==============================
+
+The loop-gain bench at ss_hot_lv read 47.7 degrees for A2 in auto-zero, 52.4 for A3 and 55.5 for
+A1 in auto-zero, while ss_cold, tt and ff_hot had more than 55. The second stage's gm falls hot, so
+the 3.9 kohm nulling resistor, close to 1/gm6, gave almost no zero. The resistor is now about
+9 kohm (0.35/8 um), and SW1 is 0.6/0.15 um, whose lower resistance with A2's 1 pF input moves a
+pole out of the auto-zero loop. The lowest op-amp margin over the five corners, the four gain codes
+and ss_cold at 1.95 V is now 62.0 degrees (A2 in auto-zero, ss_hot_lv). The cost is a zero under
+the GBW when cold: alone in unity gain with 2 pF the op-amp has 48 degrees at ss_cold, which no
+instance in this stage sees, because each has feedback division or heavier load.
+
+24. Auto-zero memory through SW2
+================================
+
+When SW1 closes, the held value jumps X and, through CAZ, P. The 0.42/0.5 um SW2 did not bring P
+back to VX within the 125 ns of auto-zero, and what stayed on CAZ followed the previous sample:
+1.5 mV at P per 100 mV held at ss_hot_lv and 0.13 mV at tt, read from a copy of the settling deck
+that saves P. It acts as a gain error that depends on the last sample. SW2 is now 0.6/0.4 um,
+which leaves 1.05 mV at ss_hot_lv; a 0.95/0.3 um SW2 left 0.46 mV but cost 3 to 7 dB of THD at
+gain code 3. Note 8's reason for the weak SW2 (a zero in the auto-zero loop)
+no longer holds, because SW1 and the nulling resistor now keep that loop at 62 degrees or more.
+
+25. Units on a model bin edge
+=============================
+
+A unit written w=1 and the same unit written with a parameter equal to 1 picked neighbouring bins
+of the kit's nfet_01v8 (W = 1 um is an edge between bins). The current differed by 0.6 %, and the
+settling figure at ss_hot_lv moved from 4.58 % to 4.28 %, because the rising step there sat at the
+knee of the units' saturation. The hdc units are now 1.1 um wide, inside one bin, so the drawn and
+extracted widths select the same model as the schematic. SW2 (0.95 um) is also kept off the edge.
+
+26. Hold pedestal and the smaller Ch
+====================================
+
+With Ch at 0.41 pF, the input offset at tt without mismatch (offset bench) rose from 0.31 to
+0.45 mV, because SW's charge on Ch is the hold pedestal and grows as 1/Ch. A 1 um SW1 added
+another 0.04 mV. Ch is 0.53 pF, SW is the minimum 0.42/0.15 um and SW1 0.6/0.15 um; the offset
+reads 0.36 mV.
+
+27. Settling row limited outside the cell
+=========================================
+
+With the sizes of notes 22 to 26 the settling bench reads 0.37 % (tt), 0.11 % (ss_cold),
+0.28 % (ff_hot), 2.45 % (ss_hot_lv) and 0.78 % (ff_hot_lv). The rising step settles within
+0.33 % at every corner; the falling step sets the figure at the two hot low-supply corners. There
+V1 rises about 230 mV above VX at -FS, where the divider and output units of the v-to-i converter
+are nearly saturated, and V1 is still about 4 mV short at the end of the sample window at ss_hot_lv.
+At tt the figure is set by drift of the chain after the step, not by the cell: between the end of
+the first window and the reference 2 us later V1 moves 0.2 mV and VX 0.04 mV, against a swing of
+V near 60 mV. The following were tried on the schematic and not kept:
+
+* stronger hdc units (0.75/9, 1.2/12 um): ss_hot_lv improves, tt rises to 0.6 to 0.65 %,
+  because the swing of V shrinks while the chain's drift stays;
+* VX at about 0.42 of the pinch-off voltage (upper divider device twice the lower): ss_hot_lv
+  0.43 to 0.55 %, tt 0.51 to 0.53 %, op-amp gain 53 dB at ff_hot_lv, and 65 mV less drain room
+  for the DC sink amplifier;
+* a VX divider with twice the current: VX drift falls, tt reads 0.46 %;
+* divider and output units of the v-to-i converter at 1.2/10 um, tried in a copy only: the falling
+  step at ss_hot_lv reads 0.29 %, the rising one 4.2 %, because the larger conductance at S2 slows
+  the hdc sample loop.
+
+The row stays missed at ss_hot_lv and ff_hot_lv on the schematic.
+
+28. A gain change spoiled one conversion
+========================================
+
+With the enables updated at the period start, inside A2's auto-zero, the first conversion with a
+new code was off by 1.6 to 1.8 % of full scale. The gain-change bench (DC input, codes changed in
+a sample window, before a period edge and on both sides of the enable edge) gave at tt:
+
+* enables at 750 ns, as A1's normal path closes: 2.29 %, because VOUT moved inside VALID;
+* enables at 875 ns, as VALID falls: 2.22 %, because the A1 auto-zero that served the first new
+  conversion had run with the old code;
+* enables at 625 ns, inside A1's auto-zero, with VALID held low over the old code's last
+  conversion: 1.17 %, because the divider's gate charge landed on A1's input in auto-zero;
+* enables at 500 ns, as the sample ends, with the same VALID rule: 0.53 %.
+
+The last is kept. In that run every conversion after a change was the old or the new settled
+output within 0.05 % of full scale, except after the change from 0 to 18 dB, where the first
+conversion was 1.07 mV (0.53 %) and the second 0.3 mV short. There seven
+divider units turn off at once, their gate charge pulls S1 down by a few hundred millivolts while
+A1's normal path is open, and V1 needs two periods to recover. These figures are from the
+schematic before the hdc and DC sink changes of notes 22 to 27; the row stays on the pending list.
+
+29. Switch overdrive at slow and cold
+=====================================
+
+The headroom bench read VGS - VTH of the switches at the end of a sample window at ss_cold with
+the kit's own threshold (@m[vth], schematic): 0.12 V for SW and 0.13 V for SWn and A1's normal
+path switch, against the 0.3 V that the specification sets. The kit's 0.15 um nfet_01v8 reads
+VTH 0.92 V at ss, -40 C with its source at VX = 0.36 V, where the plan had assumed about 0.7 V.
+Its threshold falls with length (0.79 V at 0.5 um) and an lvt device at 0.5 um reads 0.68 V, which
+keeps 0.36 V of overdrive. Two attempts were simulated:
+
+* A1's four switches as lvt at L = 0.5 um: input offset 0.13 mV at tt (from 0.31 mV), but the
+  settling figure at tt rose from 0.35 to 0.67 %, because the larger switch charge moved V1 after
+  each step;
+* hdc's four switches as lvt at L = 0.35 to 0.4 um as well: settling at tt 0.80 %, input offset
+  0.49 mV at tt.
+
+Neither was kept, and the shortfall stands on the pending list. The chain still works at ss_cold
+with these switches (function error 3.5 % at gain code 3, settling 0.19 % extracted), because each
+switch carries only a capacitor's charging current.
+
+30. Coupling of O and of the phase lines onto the held nodes
+============================================================
+
+On the drawing of note 21 the function bench now reads 0.76 and 1.10 % at tt, gain codes 0 and
+3, and 3.89 to 2.96 % at ss_cold over the four codes (extracted). Those readings are low by
+chance. The eight held samples take inputs between 50 and 74 mV, so the held output's offset of
+-2.5 mV made up for a gain 3.4 % short. A straight line through the held samples of tt, gain
+code 0, gives a gain of -0.966 and an offset of -2.5 mV (extracted) against -0.980 and -0.4 mV
+(schematic), and the output offset bench reads -2.76 mV against -0.64 mV. Runs of the extracted
+deck with single couplings taken out show where both come from. Without the 11.6 fF between X
+and O the gain is -0.976, because that capacitor feeds O back to X past Ch and CAZ, so N is no
+longer held still as O moves. Without the couplings of the phase lines to X, N and P (0.37, 0.88
+and 0.78 fF) the output offset is -0.05 mV, and those of X, N and P alone move it by 1.07, 1.18
+and 0.47 mV. The edge of a phase line puts charge on a held node, as a switch's own overlap
+does. The 32 fF from X to d1 and tail moves the gain by 0.02 points and the offset by 0.05 mV.
+Most of it lies inside the input pair, between the gate fingers and the contacts of their
+12.5 um drains and sources, and stays with the devices as drawn.
+
+31. Held nodes routed apart from O and the phase lines
+======================================================
+
+The drawing now keeps X, P and N short and away from the nets that move. The switch block takes
+its phase lines out to the left and down to port labels below the block, and its other nets to
+the right and up. Its rows are stacked SW1, SW2, SWn and SW from the channel down, so that no
+bus of a moving net passes under a strap of X, P or N. The drains and sources of the input pair
+leave below the rows, so that X's bar and bus above them meet no column of d1, d2 or tail. X is
+the outer strap of the op-amp block, with VX beside it, and takes the lowest channel track,
+which VX covers over its 13 um. CAZ's top plate (X) leaves through a lane beside A2's X strap,
+Ch's bottom plate straight above the switch block's strap of O, and CAZ's bottom plate as near
+the switch block as the plate reaches. Ch's plates are exchanged, so that the bottom plate, over
+the substrate, is on O, which A2 drives, and N has the shielded top plate. X to O fell from 11.6
+to 0.80 fF and the phase lines to X from 0.37 to 0.07 fF, to N from 0.88 to 0.24 fF and to P
+from 0.78 to 0.28 fF (extracted). At tt, gain code 0, the fitted gain of the function bench
+became -0.976 and the output offset bench read -1.38 mV (extracted).
+
+32. Met3 of the bottom plates shorted to VSS
+============================================
+
+The first match of that drawing found O and P joined to VSS. The VSS sheet under the capacitor
+ring had been drawn from the row's lower edge instead of the ring's, 3.5 um lower, which put the
+level of the drops on the VSS track, where the met2 leads from the bottom plates touched it. The
+sheet starts at the ring again.
+
+33. Dummy heads beside the switch gates
+=======================================
+
+Of the 0.24 fF left between N and the phase lines, most came from the switch rows themselves. A
+VSS strap now runs between the phase straps and the devices, and another between the straps of N
+and IN. That took N to PS from 0.133 to 0.089 fF, P to PAZN from 0.188 to 0.133 fF, X to PAZ1
+from 0.067 to 0.032 fF and N to IN from 3.8 to 1.3 fF. The dummy gates' heads, poly and li tied
+to N or P, sat in the same band as the phase gate's contact bar, 0.22 um from it. The switch
+rows now have their dummy heads in the band on the other side of the row, which took N to PS to
+0.031 fF, N to PAZN from 0.094 to 0.036 fF and P to PAZN to 0.071 fF (extracted). With the strip
+of note 34 the output offset bench reads -0.57 mV at tt, gain code 0 (extracted), against
+-0.64 mV on the schematic.
+
+34. Strip between CAZ and Ch too near the plates
+================================================
+
+A VSS strip between CAZ and Ch, under X's lane, first gave 33 errors of capm.11 in Magic's rules (a MIM
+plate at least 1.34 um from unrelated met3) and four x.1b OFFGRID vertices on met3 in the
+KLayout deck. The strip was 0.9 um from each plate in the 2.5 um gap of the ring, and the holes
+of the VSS sheet had corners off the 5 nm grid. CAZ and Ch are now 4.2 um apart, each hole is
+1.6 um larger than its plates, and the holes' corners are rounded to the grid. X to O fell from
+0.78 to 0.64 fF (extracted).
+
+35. Settling without the coupling from O to X
+=============================================
+
+The first full ``signoff run`` of the hdc configuration on the new drawing read 0.645, 0.467,
+0.610, 4.87 and 1.68 % settling error at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv
+(extracted). The same bench on the drawing of note 21 now reads 0.818, 0.484, 0.778, 4.57 and
+1.62 % (extracted), and on the schematic 0.700, 0.486, 0.624, 4.51 and 1.54 %, so the row is
+missed at every corner on the present sizes. The 11.6 fF from O to X had sped the settling at
+ss_hot_lv, and the new extraction with it put back reads 4.36 % there and 0.59 % at tt. Taking
+out the 22 fF between N and O that Ch's top-plate fingers add read 4.46 % at ss_hot_lv. CAZ and
+Ch now have one met4 finger each through the middle of their row instead of a finger every 4 um,
+which took X to P from 65 to 14 fF, N to O from 22 to 5 fF and the wiring from 942 to 871 fF.
+The whole ``signoff run`` then reads 0.646, 0.450, 0.625, 4.62 and 1.70 % (extracted), with DRC
+and LVS clean and the planted fault caught by LVS.
+
+The function bench reads 1.68, 1.88, 1.87 and 1.06 % at tt over the four gain codes and 4.72,
+4.68, 4.37 and 3.66 % at ss_cold (extracted), against 1.40, 1.57, 1.60 and 0.94 % and 4.44,
+4.40, 4.11 and 3.48 % on the schematic. Its fitted gain at tt, gain code 0, is -0.977 and its
+offset -0.4 mV (extracted), and the output offset bench reads -0.64 mV at tt, gain code 0
+(extracted). Before the finger change, runs of the extraction with couplings taken out put
+0.07 points of the gain left at tt on X to O, 0.4 of its 0.64 fF in the switch block at SW1,
+0.09 points on P's bottom plate to the substrate (34 fF) and 0.06 points on X to P.
+
+36. Chain gain low at ff, 125 C, 1.4 V
+======================================
+
+With the DC sink of the folded amplifier the function error at ff_hot_lv fell from 47 to 172 %
+to 7.95 to 10.01 % (extracted hdc, whole run), and 7.9 % with the hdc schematic at gain code 0.
+A straight-line fit through the held samples gives a gain of 0.925 at gain code 0 and 0.909 at
+gain code 3 there, against 0.978 at tt, with offsets under 0.6 mV. The same corner at 27 C reads
+2.4 % and ff_hot at 1.95 V 0.9 %, so the loss needs both the heat and the low supply. The
+crossings record gives the op-amp input pairs 0.18 to 0.20 V of drain at that corner, against
+0.39 V at ss_cold; whether their loss of gain is the whole cause has not been shown. The row is
+on the pending list.
+
+37. DC sink amplifier without drain room at 125 C and 1.4 V
+===========================================================
+
+The sink loop's pMOS pair drove an nMOS mirror whose diode sat at the sinks' gate voltage. At ff,
+125 C, 1.4 V the tail is only 0.88 V (VX 0.43 V plus the pair's VSG), so the pair kept 0.06 to
+0.15 V of drain, both pair devices fell into triode, the loop lost its gain and the replica node
+sat 11.6 mV below VX in the cell's own operating point (13.4 mV in the chain). That error lands
+one to one on the input: the offset bench read -13.1 mV and the function bench 47 to 172 %
+there. The pair now folds into nMOS sinks (1.7 uA each, a 10/60 stack) at 0.29 to 0.43 V,
+through cascodes on VC, into a 0.2 uA pMOS mirror, so the output node is free to sit at the
+sinks' gate voltage. Over the five corners and slow, cold, 1.95 V every amplifier device keeps
+65 mV or more over VDSAT (the top device of each fold stack is the least), the pair keeps 0.45
+to 1.18 V of drain, and the replica node is within 0.15 mV of VX. Offset bench, no mismatch:
+-0.21 mV at ff_hot_lv, 0.11 mV at tt (0.31 mV before).
+
+38. DC sink loop margin at slow, cold, 1.95 V
+=============================================
+
+The loop crossed at 190 kHz there with 53 degrees: the sinks' own long channels and the pair's
+gate capacitance on the replica node each cost about 14 degrees at the crossing. The SNK and
+SRC copies now take the gate through 12 kohm, so two thirds of the gate charge leave the loop
+above about 400 kHz, which makes a zero near the crossing; no DC flows in the resistor, so the
+copies stay exact. The loop-gain bench reads 61.7 degrees at ss_cold with vdd = 1.95 and 63.9,
+69.3, 66.0, 72.8 and 73.4 degrees at ss_cold, tt, ff_hot_lv, ss_hot_lv and ff_hot (worst of the
+two sinks and the four gain codes, with the VX resistor of note 41).
+
+39. Folded DC sink amplifier slewed at its fold current
+=======================================================
+
+With the folded amplifier the start-up bench first read 26.3 us at ss_cold and never became
+ready at ff_hot_lv. Two causes: the 1 uA fold bias took about 10 us to charge the fold sinks'
+26 pF of gates, and once xpx carries more than its fold sink, fx floods and the tail turns back
+into xpa, so AMP rises at only twice the 0.2 uA fold current. The fold sinks were made smaller
+(10/60) on a 2 uA bias, and a start-up kick sources 4 uA into AMP while fx sits above fa or the
+sink gates are below about a third of Idc; in operation both detectors are off and the switch is a
+standard-threshold device, so nothing reaches AMP. A first detector of fx against fa alone, with
+a 2/1 device, never held the kick on at ff_hot_lv, where fx rises only 0.57 V above fa. Start-up
+now reads 13.3, 10.3, 11.3, 13.3 and 8.3 us (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv).
+
+40. Copy error set by the sink cascodes
+=======================================
+
+A 100-sample mismatch run of the cell alone at tt put the SNK copy 0.32 % from the replica at 3
+sigma. With every device but the cascodes matched, the error stayed 0.32 %: the stacks sit near
+the edge of saturation, so a cascode's threshold moves the stack's drain and its current. The
+cascodes are now 40/4 (same W/L, four times the area); SNK reads 0.19 % at tt and 0.25 % at
+ss_cold. The SRC copy still reads 0.7 to 1.0 % at 3 sigma, set by its 80/20 pMOS mirror, which
+reaches the input only through the source resistance (about 0.07 mV at 1 kohm).
+
+41. VX loaded by the sink pairs
+===============================
+
+With the folded sink in place the function bench still read 10.6 % at ff_hot_lv, 18 dB. The same
+run with the sinks replaced by an ideal replica and copies (an exploratory deck) read 9.3 %, and 10.0 %
+once 4 pF were hung on VX for each sink: the pairs' gate capacitance on VX (about 4 pF each by
+estimate, as large as VX's own decoupling) makes the error, not the sinks' currents. With 50 kohm in the VX input of each
+pair, as the replica input sees through its resistor, function read 9.1 % at
+ff_hot_lv and 5.5 % at ss_hot_lv (18 dB). The change moves the margins of the other loops that
+share VX: A3 at ss_hot_lv 52.5 to 51.0 degrees and A2 sampling at ff_hot 63.3 to 59.0, while
+A2 in auto-zero at ss_hot_lv rises from 47.7 to 50.0. The resistor was not taken into the landed
+cell, because it came after the whole run of the stage had started; it stays a candidate fix of
+note 36.
+
+42. Converter offset bench
+==========================
+
+The v-to-i converter is measured in a copy of the stage, with a current meter between its output
+and S2, and its offset is the source voltage that its output current stands for (slope from a
+2 mV step of the source). In the first 30-sample run at tt two samples had not settled before a
+step at 16 us: A1 starts railed from the operating point and takes up to 13 periods to recover.
+The step is now at 22 us.

@@ -5,11 +5,15 @@ Design review of the baseband stage
 1. Method
 =========
 
-The plan was reviewed before any design work by reviewers who had no part in it and who were
-given only the specification and the plan. Each fault below was shown with a concrete failing
-case worked by hand (headroom, range, stability, start-up, timing, budgets). The plan was then
-revised, and the architecture document carries every fix. A second reading of the revised plan
-against the specification added the cases S1 to S4. No limit of the specification was eased.
+Before any design work the plan was read three times, independently, by readings that had no
+part in it and were given only the specification and the plan: one through ordinary operation,
+one at the limits and in mode changes, one against the budgets. Each fault below was shown with
+a concrete failing case worked by hand (headroom, range, stability, start-up, timing, budgets).
+The plan was then revised, and the architecture document carries every fix. A further reading
+of the revised plan against the specification added the cases S1 to S4. After the first chain
+landed, it was read once more, cell by cell, and run at the crossings of the specification's
+ranges and in variant decks (gain change, overload, node probes); that reading gave D1 to D8
+in section 4. No limit of the specification was eased.
 
 2. Findings
 ===========
@@ -135,8 +139,8 @@ configuration.
 3. Changes to the plan since the review
 =======================================
 
-The design departs from the reviewed plan in the points below. They have not yet been read by
-reviewers outside the design, and that review is on the pending list.
+The design departs from the reviewed plan in the points below. They were read once more,
+independently, with the first landing (section 4); D1 and D4 came from that reading.
 
 - The VCM buffer compares VCM/2 with VDD/4 using the stage's op-amp design, because no input
   pair of the kit's devices takes a common mode of 0.7 V at 1.4 V and -40 C. It replaces the
@@ -147,5 +151,96 @@ reviewers outside the design, and that review is on the pending list.
   survives the auto-zero in Ch's charge, while A2's output returns to VX.
 - The v-to-i output units carry no lead capacitors, and the divider's lead capacitors are
   0.13 pF a unit, switched with their enables.
-- The op-amp draws about 72 uA (tail 25 uA, second stage 44 uA) instead of 60 uA, and the stage
-  draws 357 uA at tt against the 340 uA target and the 400 uA limit.
+- The op-amp draws about 72 uA (tail 25 uA, second stage 44 uA) instead of 60 uA.
+
+4. Review of the first landing
+==============================
+
+The table lists each fault found in the first landed chain, with the run that covers its fix.
+Figures are from the schematic unless marked extracted, and each names its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - baseband named a port PAZ1 and its driver's output paz1, which ngspice folds into one
+       node; the same held for all nine drivers, so every chain figure was taken with the
+       bench's ideal bridge on the switch gates.
+     - blocks every chain row
+     - Inner nets of names of their own (paz1_g and so on). Every chain figure below and in
+       the datasheet was taken again with the drivers in place; the earlier pedestal,
+       dummy-cancellation and supply figures came from the bridge.
+     - every chain bench; the before-stop check of names that differ only in case
+   * - D2
+     - ff, 125 C, 1.4 V: the DC sink's pMOS pair kept 0.1 V over its diode load, the
+       replica node sat 13.4 mV below VX and the function error was 47 to 172 %.
+     - blocks function, offset, start-up
+     - Folded loop amplifier: the pair folds into cascoded nMOS sinks, with a start-up kick
+       (design notes of the DC sink). At ff_hot_lv the pair keeps 0.45 V and the fold sinks
+       0.42 V of drain, and the replica sits within 0.02 mV of VX (headroom bench,
+       schematic); the function error there is 7.9 to 10.0 % (extracted hdc), now set by the
+       op-amps, whose input pairs keep 0.18 to 0.20 V of drain at that corner.
+     - function and startup rows at five corners; ``make crossings``
+   * - D3
+     - hdc settling 4.75 % at ss_hot_lv, 1.3 to 2.6 % at 125 C and 1.4 V.
+     - blocks settling
+     - hdc units 1.1/16 um, Ch 0.53 pF, SW1 and SW2 resized, nulling resistor 9 kohm (design
+       notes 22 to 27); held nodes drawn apart from O and the phase lines (notes 30 to 35).
+       Extracted, signoff run of commit 8416d40: 0.33 % tt, 0.14 % ss_cold, 0.34 % ff_hot, 2.65 %
+       ss_hot_lv, 1.09 % ff_hot_lv.
+       Missed at the two hot corners at 1.4 V and on the pending list.
+     - settling rows of both configurations at five corners
+   * - D4
+     - The DC sink loops had 55.25 degrees at ss_cold and 52.95 degrees at ss, -40 C,
+       1.95 V.
+     - blocks phase margin
+     - The copies take the sink gate through 12 kohm, a zero near the crossing.
+     - project row phase_margin_ss_cold_hv and the phase_margin row at five corners
+   * - D5
+     - A gain change inside A2's auto-zero spoiled the first conversion with the new code by
+       1.6 to 1.8 % of full scale.
+     - risks function at the system level
+     - The code is taken at 500 ns and VALID stays low over the one conversion that mixes the
+       two codes (design note 28, four timings simulated). The gain-change bench reads the
+       worst conversion against the old or new settled output.
+     - project row gain_change at five corners; on the pending list while the change from 0
+       to 18 dB misses
+   * - D6
+     - Output offset -1.86, -1.43, -0.86, -0.06 mV at 0, 6, 12, 18 dB (tt, no mismatch).
+     - risks offset at low gain
+     - The term came with the ideal gate drive of D1 and, on the drawn cell, from the phase
+       lines' coupling onto X, N and P (design note 30). With the drivers in place and the
+       redrawn cell the output offset at tt, 0 dB is -0.64 mV extracted.
+     - outoffset bench; ``make offset-gain`` for 30 samples at tt and ss_cold
+   * - D7
+     - Overload recovery was not characterised.
+     - minor
+     - Recorded: after four conversions at three times full scale at 18 dB the output is
+       within 0.4 % of full scale after 3 conversions at tt, 4 at ss_cold and 9 at ss_hot_lv
+       (extracted hdc).
+     - ``make overload``
+   * - D8
+     - The review table said that people reviewed the plan.
+     - minor
+     - Section 1 says what was done: independent readings.
+     - this document
+   * - R11
+     - Clock-stop behaviour had no transistor run.
+     - minor
+     - Recorded: with CLK stopped 800 ns into a period, VOUT droops 9.9 mV at ff_hot and
+       6.0 mV at ff_hot_lv over 10 us (extracted hdc), and VALID stays high.
+     - ``make clockstop``; the logic bench's clock-stop checks come with that bench
+   * - R6
+     - Crossings of the ranges were never run.
+     - risks every row
+     - ``make crossings`` prints each pair's drain room, the lowest V, V1 and VOUT and each
+       switch's overdrive at the five corners and four crossings. The switches keep only
+       0.09 to 0.13 V of VGS - VTH at ss_cold against the specification's 0.3 V (design note
+       29); that item is on the pending list.
+     - ``make crossings`` and its record

@@ -22,36 +22,31 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 
 ## Results
 
-The figures below come from one run, `signoff run signoff/baseband.toml` of commit 36796b7 by .ci/run
-on a clean clone (2026-12-22), and every one is from the schematic: kit device models, junction
-areas and estimated wire loads, no extracted layout and no model yet. Its last line was SIGNOFF
-OPEN: every row on transistors is met, and the rows of parts not built yet (model, logic bench,
-flow) are on the pending list. The datasheet has the same table.
+The chain now carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
+bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
+worst figure of each row in this landing is listed below, from `signoff run signoff/baseband.toml` of commit
+8416d40 on a clean clone (2995 s on a machine shared with other simulations), whose cells are
+those of this landing. Rows that miss stand on the pending list with their
+figures, so `signoff run` ends in SIGNOFF OPEN; the model, the logic benches and the flow are not
+built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| whole chain does its job at typical (held samples vs ideal gain x input) | at most 10 % | 1.1452 % | tt gcode=0 | met on the schematic |
-| whole chain does its job at every corner | at most 10 % | 3.6362 % | ss_cold gcode=1 | met on the schematic |
-| input-referred offset after auto-zero, no trim, at 18 dB, \|mean\|+3 sigma | at least -3, at most 3 mV | -1.9349 mV | ss_cold, 3sigma of 30 samples | met on the schematic |
-| each gain step within 0.5 dB of nominal 0, 6, 12, 18 dB | at most 0.5 dB | 0.34373 dB | ss_cold gcode=0 | met on the schematic |
-| THD at 400 mVpp out, 15.625 kHz, 128 coherent samples, each gain | at most -45 dB | -55.961 dB | ss_cold gcode=1 | met on the schematic |
-| THD stretch goal under the same conditions | at most -50 dB | -55.961 dB | ss_cold gcode=1 | met on the schematic (stretch) |
-| half-delay cell output settling error at the end of one half period | at most 0.4 % | 0.32214 % | ss_cold | met on the schematic |
-| op-amp phase margin, each instance, each phase, real load, each gain | at least 55 deg | 55.248 deg | ss_cold gcode=3 | met on the schematic |
-| supply current (VDD pin plus IBIAS), clock running | at most 400 uA | 352.69 uA | tt | met on the schematic |
-| power-up: end of supply ramp to valid held output | at most 20 us | 15.254 us | ss_cold | met on the schematic |
-| real-number model gain against transistors, each step | at most 0.2 dB | not measured | - | not measured |
-| input-referred noise at 18 dB, 10 Hz to 100 kHz, from .noise (omits sampled noise) | at most 60 uV | 120.67 uV | ff_hot gcode=3 | missed on the schematic (stretch) |
-| sequencer self-checking bench around the model: failures | at most 0  | not measured | - | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0  | not measured | - | not measured |
-| worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured | - | not measured |
-| routing, DRC and antenna violations after the stock flow | at most 0  | not measured | - | not measured |
+| whole chain does its job at typical | at most 10 % | 1.21 % | tt | met |
+| whole chain does its job at every corner | at most 10 % | 10.01 % | ff_hot_lv, 18 dB | missed |
+| input offset at 18 dB, \|mean\|+3 sigma of 30 samples | at most 3 mV | 2.65 mV | tt | met |
+| each gain step within 0.5 dB | at most 0.5 dB | 0.79 dB | ff_hot_lv, 18 dB | missed |
+| THD at 400 mVpp out, each gain | at most -45 dB | -39.2 dB | ss_hot_lv, 18 dB | missed |
+| hdc settling in one half period, extracted | at most 0.4 % | 2.65 % | ss_hot_lv | missed |
+| supply current at tt | at most 400 uA | 356.2 uA | tt | met |
+| power-up to valid output | at most 20 us | 13.25 us | ss_hot_lv | met |
+| conversion after a gain change (project row) | at most 0.4 % | 2.46 % | ff_hot_lv | missed |
+| phase margin, each instance, each gain | at least 55 deg | 63.9 deg | ss_cold, 1.95 V | met |
 
-The noise figure is an estimate from .noise of the stage frozen in its sample state: it omits
-sampled noise and keeps the flicker noise that auto-zero removes in operation. That run took
-709 s for `signoff run` and about 13 minutes for the whole of .ci/run on 8 cores.
-
-The held output of the same run at tt, 0 dB, with a 15.625 kHz tone:
+The hot, low-supply corners set every miss. There the chain's gain falls to 0.91 at ff_hot_lv,
+and the v-to-i units near saturation at negative full scale slow the falling step at ss_hot_lv
+(design notes 27 and 36). The held output of that run at tt, 0 dB, with a 15.625 kHz tone (extracted
+hdc):
 
 ![held output, tt](doc/img/held_output_tt.png)
 
@@ -68,8 +63,8 @@ The pins of the stage with its sequencer are listed below.
 | IBIAS | input | 10 uA into the pin |
 | CLK | input | 8 MHz, both edges used |
 | RST_N | input | low holds the auto-zeroed op-amps in auto-zero |
-| G[1:0] | input | gain code 0 to 3 (0, 6, 12, 18 dB), taken at the period start |
-| VALID | output | the ADC samples VOUT on its falling edge |
+| G[1:0] | input | gain code 0 to 3 (0, 6, 12, 18 dB), taken at 500 ns of a period |
+| VALID | output | the ADC samples VOUT on its falling edge; low for the one conversion after a gain change |
 
 ## Use
 
@@ -79,17 +74,52 @@ the held output to build/demo/held_output_tt.png:
     make demo
 
 The tests (unit tests of the measurements, then `signoff run` on every configuration in
-signoff/):
+signoff/, then the demo's plot from that run's THD run at tt):
 
     make test
+
+Both targets install the Python packages that they use. Runs too long for CI are make targets
+that write their results, misses included, to doc/records/:
+
+| Target | Record |
+|---|---|
+| `make crossings` | drain room of every input pair, lowest V, V1 and VOUT, switch overdrive, and settling, function and margins at the crossings of the ranges |
+| `make overload` | conversions until the output is back within 0.4 % of full scale after a burst at three times full scale |
+| `make clockstop` | VOUT droop over 10 us with CLK stopped inside VALID |
+| `make offset-gain` | output offset at each gain code, 30 mismatch samples |
+| `make gain-mismatch` | gain of each code against 2^code, 30 mismatch samples |
+| `make offset-rs` | input offset with Rs = 1 kohm and Rs = 0 |
+
+## Drawn cell
+
+The half-delay cell with its op-amp A2 is drawn by layout/hdc.py, a klayout.db script whose size
+table at the top holds every device of the two schematics; placement, units and wiring follow
+from it. `make layout` writes build/layout/hdc.gds. The input pair and the nMOS mirror are in
+common centroid with dummies, the M1 and M2 units interleave in one array with dummy ends, CAZ
+and Ch sit side by side in a ring of dummy MIM units, and the switches have end dummies. The
+held nodes X, P and N run short and apart from O and the phase lines, which leave the switch
+block downwards between VSS straps. The bottom plates of CAZ and Ch are on P and O.
+signoff/hdc.toml checks the drawing with the kit's KLayout deck and Magic's full rules, matches
+it to the schematic, extracts its capacitance and runs the settling row on the extraction at the
+five corners; the chain benches of signoff/baseband.toml simulate the same extraction.
+
+With the sizes of this landing, `signoff run signoff/hdc.toml --only drc,lvs` found no DRC
+violation and an LVS match. The settling error of the extracted cell is 0.33, 0.14, 0.34, 2.65
+and 1.09 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv against 0.4 % (`signoff sim` of the
+settling bench, the same deck that both configurations run).
+
+![hdc layout](doc/img/hdc_layout.png)
+
+The picture is generated by layout/picture.py (`make picture`).
 
 ## Tools
 
 The project needs these tools on the machine: `signoff` (the sign-off command; only a last line
 of SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything unmet is on the pending
 list, signoff/pending), ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, the
-SKY130 kit under $PDK_ROOT, Python 3 with numpy and pytest, and matplotlib for `make demo`.
-.ci/run installs the Python packages and fails when a tool is missing.
+SKY130 kit under $PDK_ROOT, Python 3 with numpy, pytest and the klayout module, Magic and
+Netgen for the drawn cell's checks, and matplotlib for `make demo`.
+`make test` installs the Python packages, and .ci/run fails when a tool is missing.
 
 ## Layout of the repository
 
@@ -97,9 +127,10 @@ SKY130 kit under $PDK_ROOT, Python 3 with numpy and pytest, and matplotlib for `
 |---|---|
 | cells | one SPICE subcircuit a block |
 | rtl | the phase sequencer |
+| layout | the drawing of hdc with A2 and the script of its picture |
 | benches | ngspice testbenches of the sign-off rows |
 | measure | measurements run after the benches (Python) |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | scripts | plot and datasheet table generators |
-| tests | unit tests of the measurements |
+| tests | unit tests of the measurements and the planted faults |
 | doc | datasheet, design review, design notes, records and plots |

@@ -82,8 +82,11 @@ offset-rs: rtl layout layout
 # Each writes doc/records/TARGET.txt: a generated header, then all that
 # signoff sim printed. signoff sim exits non-zero where a row is missed,
 # so the record keeps going and writes the exit status under that run.
+# The mismatch records end with the mean, sigma and |mean| + 3 sigma of
+# every figure, read from each sample's own run.
 # SIMFLAGS (for example -j 4) limits the cores a record takes
 SIM   = signoff sim signoff/baseband.toml $(SIMFLAGS)
+STATS = python3 scripts/sample_stats.py
 SIGNS = 1,-1
 CODES = 0,1,2,3
 
@@ -133,20 +136,24 @@ offset-gain: rtl layout
 	$(call record,outoffset bench with 30 mismatch samples at tt and ss_cold,\
 	  for corner in tt ss_cold; do \
 	      $(SIM) outoffset --corner $$corner --at gcode=$(CODES) --samples 30 \
-	          --out build/records/offset-gain || echo "exit status $$?"; done)
+	          --out build/records/$@/$$corner || echo "exit status $$?"; done; \
+	  $(STATS) build/records/$@/*/spec/outoffset || echo "exit status $$?")
 
 # the v-to-i converter's own input offset, 30 mismatch samples
 vtoi-mismatch: rtl layout
 	$(call record,vtoi_offset bench with 30 mismatch samples at tt and ss_cold,\
 	  for corner in tt ss_cold; do \
-	      $(SIM) vtoi_offset --corner $$corner --samples 30 --out build/records/vtoi-mismatch \
-	          || echo "exit status $$?"; done)
+	      $(SIM) vtoi_offset --corner $$corner --samples 30 --out build/records/$@/$$corner \
+	          || echo "exit status $$?"; done; \
+	  $(STATS) build/records/$@/*/spec/vtoi_offset || echo "exit status $$?")
 
 # gain of each code against 2^code, 30 mismatch samples
 gain-mismatch: rtl layout
 	$(call record,gaindc bench with 30 mismatch samples at tt and ss_hot_lv,\
 	  for corner in tt ss_hot_lv; do \
-	      $(SIM) gaindc --corner $$corner --samples 30 --out build/records/gain-mismatch || echo "exit status $$?"; done)
+	      $(SIM) gaindc --corner $$corner --samples 30 --out build/records/$@/$$corner \
+	          || echo "exit status $$?"; done; \
+	  $(STATS) build/records/$@/*/spec/gaindc || echo "exit status $$?")
 
 clean:
 	rm -rf build

@@ -48,8 +48,19 @@ xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.6  l=0.4  ad=0.174 as=0.174
 * SWn: in the sample loop only, charge irrelevant
 xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* SW: minimum size, its charge on Ch is the hold pedestal
-xsw   IN   PS   N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* SW and its dummy. The charge that SW leaves on N as it opens is the
+* hold pedestal: alone at 0.42/0.15 it moved O by about 0.5 mV and the
+* output by -1.6 mV at tt. The shorted dummy on N turns on once SW is
+* off and takes that charge back. SW is a little over twice the dummy's
+* width because the drawn dummy gate also couples to N; 0.98 keeps SW
+* below the model bin edge at W = 1 um.
+xsw   IN   PS   N    VSS sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54
+xswd  N    PSB  N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PSB from PS: no sequencer phase is low as SW opens and high through
+* VALID. The inverter's delay orders the dummy's edge after SW's.
+xinvp PSB  PS   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvn PSB  PS   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ================================================================
 * SM units

@@ -7,7 +7,9 @@ kept. Every figure is from the schematic (kit device models, junction areas, est
 loads): from ``signoff sim`` of the bench named at the corner named, from the op-amp's own
 open-loop and 30-seed mismatch decks where the op-amp alone is meant, or from the whole
 ``signoff run`` where that is said. Notes 16 to 21 and 30 to 35 are on the drawn cell, and their
-figures come from its DRC decks, its LVS match or its Magic extraction, as each says.
+figures come from its DRC decks, its LVS match or its Magic extraction, as each says. Notes 43 to
+46 mark each figure as schematic or extracted, and their copies of a deck are exploratory runs
+that were not kept.
 
 1. Op-amp phase margin below zero
 =================================
@@ -502,3 +504,102 @@ and S2, and its offset is the source voltage that its output current stands for 
 2 mV step of the source). In the first 30-sample run at tt two samples had not settled before a
 step at 16 us: A1 starts railed from the operating point and takes up to 13 periods to recover.
 The step is now at 22 us.
+
+43. Hold pedestal of SW at the output
+=====================================
+
+Without mismatch the output offset bench read -2.33, -2.33, -2.35 and -2.49 mV at tt over the
+four gain codes (extracted) and -1.94 mV at gain code 0 on the schematic, so most of the offset
+arose after the gain divider. A copy of the schematic deck at tt, gain code 0, that saves the held
+nodes showed where. At the end of the sample window O was 0.32 mV above VX. At the fall of VALID
+it was 0.77 mV above VX, while S3 sat 0.10 mV above it. Between the two instants the charge held
+by N and P with Ch and CAZ fell by about 0.29 fC, which is the part of SW's channel and overlap
+charge that lands on N as SW opens. That charge moves O by about 0.5 mV over Ch, and M2 turns
+the step into an output current that Rf reads as about -1.6 mV.
+
+Two further copies showed the scale. With Ch doubled to 1.06 pF the offset read -1.13 mV, so
+about 1.6 mV of it goes as 1/Ch. With a shorted 0.42/0.15 um dummy on N, driven by an ideal
+inverse of PS for this test only, it read +1.85 mV, and with SW widened to 0.84 um beside that
+dummy -0.08 mV.
+
+44. Dummy switch with an inverter in the cell
+=============================================
+
+No phase of the sequencer is low when SW opens and high through VALID, so the inverse of PS,
+PSB, is made in hdc by a small inverter (0.84/0.35 um lvt pMOS, 0.42/0.15 um nMOS) fed from PS.
+Its delay turns the dummy on only after SW is off, and every bench that drives PS drives the
+dummy too, without a new port. The drawing places the inverter at the foot of the switch block,
+its pMOS in an n-well of its own, and the dummy row between SW and SWn. DRC and LVS were clean
+at the first run.
+
+With SW at 0.84 um and the dummy at 0.42 um the output offset at gain code 0 read -0.09, +0.25
+and +1.20 mV at tt, ss_cold and ff_hot_lv on the schematic, against -1.94, -0.69 and +0.40 mV
+before. The extracted cell read +0.55 mV at tt (+0.43 mV at gain code 3), +0.68 mV at ss_cold and
++1.30 mV at ff_hot_lv. Beside the device's own overlap, the drawn dummy's gate couples 0.09 fF
+to N, so the cancellation overshoots. Copies of the extracted deck with SW's width alone changed
+read -0.16 mV (1.0 um) and -1.10 mV (1.2 um) at tt, and +0.25 and +1.00 mV at ss_cold and
+ff_hot_lv with 1.0 um.
+
+45. SW at 0.98 um
+=================
+
+SW is now 0.98 um wide, which keeps it inside the model bin below 1 um. The output offset bench
+without mismatch reads as the table below gives (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - tt
+     - -0.12 mV
+     - -0.12 mV
+     - -0.14 mV
+     - -0.27 mV
+   * - ss_cold
+     - +0.28 mV
+     - +0.15 mV
+     - -0.09 mV
+     - -0.60 mV
+   * - ff_hot_lv
+     - +1.02 mV
+     - +1.00 mV
+     - +0.96 mV
+     - +0.93 mV
+
+Before the change the same bench read -2.33, -0.95 and +0.12 mV at gain code 0 (tt, ss_cold,
+ff_hot_lv, extracted). A straight line through the four codes puts the output term at -0.08,
++0.41 and +1.03 mV and an input term at -0.02, -0.13 and -0.01 mV. At ff_hot_lv the output
+term is A3's (note 46), which SW's pedestal of about -0.9 mV had hidden before.
+
+The wider SW also speeds the sample loop where its overdrive is least. The stage's settling
+bench reads 0.359 % at tt and 0.545 % at ss_hot_lv (extracted), against 0.332 % and 2.65 %
+before. At ss_hot_lv the falling step went from 2.65 to 0.46 %. At tt the rising step went from
+0.33 to 0.36 %: a copy with the dummy's gate held at VSS read 0.32 %, and one with SW back at
+0.42 um beside the dummy 0.36 %, so the dummy's own edges cost about 0.04 points there. The
+whole ``signoff run`` of the hdc configuration, clean in DRC and LVS, reads 0.359, 0.039, 0.274,
+0.545 and 0.997 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (extracted), against 0.33,
+0.14, 0.34, 2.65 and 1.09 % before, so the row is still missed at the two hot corners at 1.4 V.
+
+The function bench reads 2.21 and 2.23 % at tt, gain codes 0 and 3, against 1.21 and 1.17 %
+before (extracted hdc). A straight line through its held samples gives the same gain as before
+(-0.979 against -0.978 at gain code 0, -7.852 against -7.843 at gain code 3) and an offset of
++0.07 and +0.25 mV in place of -2.12 and -1.94 mV. The bench's inputs lie between 50 and 74 mV
+at gain code 0, so the old offset had hidden most of the gain shortfall, as in note 30.
+
+46. Output term of A3 at 125 C and 1.4 V
+========================================
+
+At ff_hot_lv the output term comes from A3 rather than from hdc. On the schematic with the
+dummy, S3 sat 0.43 mV above VX at the fall of VALID (0.18 mV at ss_cold, 0.10 mV at tt) while O
+was 0.10 mV above it. An offset at S3 reaches the output multiplied by about 1 + Rf g(M2), about
+three there. A copy with a 0.43 mV source in A3's VX input read -0.16 mV in place of +1.20 mV.
+The offset is the op-amp's own and not its load's. In a copy where the i-to-v DC sink's spare
+SRC copy sourced Idc into VOUT, so that A3 carried no DC, the output read +2.46 mV at ff_hot_lv
+and +0.56 mV at tt, with S3 0.82 mV above VX at ff_hot_lv. That copy was not kept. A1 and A2
+lose the same offset to their auto-zero, and A2 holds X 1.0 mV above VX at that corner
+(schematic). The op-amp's systematic offset at ff_hot_lv was not traced further, and the term
+is not cut.

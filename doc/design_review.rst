@@ -215,8 +215,12 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - Output offset -1.86, -1.43, -0.86, -0.06 mV at 0, 6, 12, 18 dB (tt, no mismatch).
      - risks offset at low gain
      - The term came with the ideal gate drive of D1 and, on the drawn cell, from the phase
-       lines' coupling onto X, N and P (design note 30). With the drivers in place and the
-       redrawn cell the output offset at tt, 0 dB is -0.64 mV extracted.
+       lines' coupling onto X, N and P (design note 30), and then from SW's hold pedestal on Ch
+       (design note 43). A shorted dummy on N, driven by an inverter of PS inside hdc, takes
+       SW's charge back (notes 44 and 45). Without mismatch the output offset is -0.12 to
+       -0.27 mV at tt and +0.28 to -0.60 mV at ss_cold over the gain codes (extracted). At
+       ff_hot_lv it is +0.93 to +1.02 mV, set by A3's systematic offset, which is not cut
+       (note 46).
      - outoffset bench; ``make offset-gain`` for 30 samples at tt and ss_cold
    * - D7
      - Overload recovery was not characterised.

@@ -28,7 +28,10 @@ SIZES = {
     "sw1":     (0.6,     0.15,   1,      1),
     "sw2":     (0.6,     0.4,    1,      1),
     "swn":     (1.0,     0.15,   1,      1),
-    "sw":      (0.42,    0.15,   1,      1),
+    "sw":      (0.98,    0.15,   1,      1),
+    "swd":     (0.42,    0.15,   1,      1),
+    "invp":    (0.84,    0.35,   1,      1),
+    "invn":    (0.42,    0.15,   1,      1),
     "unit":    (1.1,     16.0,   8,      1),    # xm1a.., xm2a..
     "caz":     (32.0,    32.0,   3,      1),
     "ch":      (16.0,    16.0,   1,      1),
@@ -140,20 +143,25 @@ class Block:
         self.top = y
         self.right = x
         self.buses = []      # (net, y, x from)
-        self.taps = []       # y of each tap strip
+        self.taps = []       # y and device kind of each tap strip
         self.diffs = []
+        self.wells = []      # p diffusions of the block, for the n-well
 
-    def tap(self):
-        supply = "VDD" if self.kind == "p" else "VSS"
+    def tap(self, kind=None):
+        """A substrate tap strip, or an n-well tap where kind is "p"."""
+        kind = kind or self.kind
+        supply = "VDD" if kind == "p" else "VSS"
         y = self.top + 0.6
-        self.taps.append(y)
+        self.taps.append((y, kind))
         self.buses.append((supply, y + 0.205, None))
         self.top = y + 0.41 + 0.6
 
-    def row(self, w, l, regions, gates, bars, down, dummies=(True, True), heads="top"):
+    def row(self, w, l, regions, gates, bars, down, dummies=(True, True), heads="top", kind=None):
         """regions: net of each source or drain strip; gates: net of each gate;
         bars: {gate net: "top" or "bottom"}; down: nets whose buses lie below the row,
-        nearest the row first; heads: the side of the dummy gates' heads."""
+        nearest the row first; heads: the side of the dummy gates' heads; kind: "p"
+        for a pMOS row in an n block, which then needs an n-well tap beside it."""
+        kind = kind or self.kind
         assert w <= 20.0, "a finger wider than 20 um leaves its middle too far from the taps: add fingers"
         spread = max(0.0, (0.37 - l) / 2)
         sd = max(SD, snap(0.22 + spread))
@@ -172,12 +180,13 @@ class Block:
         bus |= {net: y0 + w + 1.2 + PITCH * n for n, net in enumerate(above)}
         step = l + sd
         x_end = x0 + len(gates) * step + sd
-        well = "psdm" if self.kind == "p" else "nsdm"
+        well = "psdm" if kind == "p" else "nsdm"
 
         # diffusion and implants
         self.diffs.append(rect("diff", x0, y0, x_end, y0 + w))
         rect(well, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
-        if self.kind == "p":
+        if kind == "p":
+            self.wells.append(self.diffs[-1])
             rect("lvtn", x0 - 0.18, y0 - 0.18, x_end + 0.18, y0 + w + 0.18)
 
         # source and drain columns
@@ -268,8 +277,8 @@ class Block:
         """Tap strips, buses and straps. right and left: the nets of the straps on
         each side, nearest the rows first. Straps of downward nets run to the
         bottom of the block, the others up to the channel."""
-        implant = "nsdm" if self.kind == "p" else "psdm"
-        for y in self.taps:
+        for y, kind in self.taps:
+            implant = "nsdm" if kind == "p" else "psdm"
             rect("tap", self.x, y, self.right, y + 0.41)
             rect(implant, self.x - 0.125, y - 0.125, self.right + 0.125, y + 0.535)
             cuts("licon", self.x + 0.12, y + 0.12, self.right - 0.12, y + 0.29, CUT, 0.34)
@@ -281,13 +290,13 @@ class Block:
         straps |= {net: self.x - 0.8 - STRAP * n for n, net in enumerate(left)}
         assert {net for net, _, _ in self.buses} <= set(straps), "a bus has no strap"
 
-        # The supply may have straps on both sides, named VSS, VSS2 and so
-        # on. Every tap bus runs across the block to all of them.
-        supply = "VDD" if self.kind == "p" else "VSS"
-        shields = [net for net in straps if trunk(net) == supply]
+        # A supply may have straps on both sides, named VSS, VSS2 and so
+        # on. Every tap bus runs across the block to all straps of its supply.
+        supplies = {net for net, _, x in self.buses if x is None}
+        shields = [net for net in straps if trunk(net) in supplies]
         spans = {net: [] for net in shields}
         for net, y, x in self.buses:
-            for name in (shields if x is None else [net]):
+            for name in ([name for name in shields if trunk(name) == net] if x is None else [net]):
                 spans.setdefault(name, []).append((y, x))
         for net, places in spans.items():
             for y in sorted({y for y, _ in places}):
@@ -297,8 +306,8 @@ class Block:
                 end = max(xs) if straps[net] < self.x else min(xs)
                 hwire("m2", straps[net], end, y)
                 via(straps[net], y, "m2", "m3")
-        if self.kind == "p":
-            boxes = self.diffs + [db.DBox(self.x, y, self.right, y + 0.41) for y in self.taps]
+        boxes = self.wells + [db.DBox(self.x, y, self.right, y + 0.41) for y, kind in self.taps if kind == "p"]
+        if boxes:
             area = boxes[0]
             for box in boxes[1:]:
                 area = area + box
@@ -395,17 +404,26 @@ def switch_block(x, y):
     # Phase lines leave to the left and down, the other nets to the right and
     # up, so no phase bus passes a strap of X, P or N. The rows are stacked so
     # that no bus of a moving net crosses a held node's strap.
-    left = ["VSS2"] + PHASES[::-1] + ["VSS3"]
+    # PSB, the inverse of PS for SW's dummy, is made in the block by an
+    # inverter whose pMOS sits lowest in an n-well of its own.
+    left = ["VSS2", "PSB"] + PHASES[::-1] + ["VSS3"]
     block = Block(x + 1.6 + STRAP * (len(left) - 1), y, "n")
+    block.tap("p")
+    w, l, _, _ = SIZES["invp"]
+    block.row(w, l, ["PSB", "VDD"], ["PS"], {"PS": "top"}, ["PSB", "VDD"], (False, False), "bottom", "p")
+    block.tap()
+    w, l, _, _ = SIZES["invn"]
+    block.row(w, l, ["PSB", "VSS"], ["PS"], {"PS": "top"}, ["PSB", "VSS"], (False, False), "bottom")
     block.tap()
     for name, drain, gate, source, dummies, down in (("sw", "IN", "PS", "N", (True, True), ["N", "IN"]),
+                                                     ("swd", "N", "PSB", "N", (True, True), ["N"]),
                                                      ("swn", "P", "PAZN", "N", (True, True), ["P", "N"]),
                                                      ("sw2", "VX", "PAZ2", "P", (True, True), ["VX", "P"]),
                                                      ("sw1", "O", "PAZ1", "X", (True, False), ["X", "O"])):
         w, l, _, _ = SIZES[name]
         block.row(w, l, [drain, source], [gate], {gate: "top"}, down, dummies, "bottom")
         block.tap()
-    spans = block.finish(["X", "VX", "O", "P", "N", "VSS", "IN"], left, PHASES)
+    spans = block.finish(["X", "VX", "O", "P", "N", "VSS", "IN", "VDD"], left, PHASES)
     return block.width, block.top, spans
 
 

@@ -590,6 +590,12 @@ before (extracted hdc). A straight line through its held samples gives the same 
 +0.07 and +0.25 mV in place of -2.12 and -1.94 mV. The bench's inputs lie between 50 and 74 mV
 at gain code 0, so the old offset had hidden most of the gain shortfall, as in note 30.
 
+Without mismatch the offset bench reads 0.03 mV at tt, against 0.31 mV before. With 30 mismatch
+samples at tt the offset row reads 2.60 mV (mean 0.03 mV, sigma 0.86 mV), against 2.65 mV in the
+last whole run. Two runs of five samples with different seeds read 2.87 and 3.23 mV, and 2.14
+and 2.79 mV before the change. The draws move with every device added to the netlist, so five
+samples of the two designs are not the same draws, and only the 30-sample figure is compared.
+
 46. Output term of A3 at 125 C and 1.4 V
 ========================================
 
@@ -601,5 +607,9 @@ The offset is the op-amp's own and not its load's. In a copy where the i-to-v DC
 SRC copy sourced Idc into VOUT, so that A3 carried no DC, the output read +2.46 mV at ff_hot_lv
 and +0.56 mV at tt, with S3 0.82 mV above VX at ff_hot_lv. That copy was not kept. A1 and A2
 lose the same offset to their auto-zero, and A2 holds X 1.0 mV above VX at that corner
-(schematic). The op-amp's systematic offset at ff_hot_lv was not traced further, and the term
-is not cut.
+(schematic). A copy with the op-amp's second-stage device xn6 at 56/2 um, the mirror's length,
+moved A3's offset at S3 from +0.43 to -0.66 mV at ff_hot_lv and from +0.10 to -0.23 mV at tt,
+and A2's auto-zeroed offset from 1.03 to -0.24 mV at ff_hot_lv, so most of the op-amp's own
+offset comes from the second stage's shorter length, and the 7 uA that A3 sources through Rf
+adds about -0.4 mV there. That copy was not kept either, because its margins were not run, and
+the term is not cut.

@@ -578,8 +578,9 @@ term is A3's (note 46), which SW's pedestal of about -0.9 mV had hidden before.
 The wider SW also speeds the sample loop where its overdrive is least. The stage's settling
 bench reads 0.359 % at tt and 0.545 % at ss_hot_lv (extracted), against 0.332 % and 2.65 %
 before. At ss_hot_lv the falling step went from 2.65 to 0.46 %. At tt the rising step went from
-0.33 to 0.36 %: a copy with the dummy's gate held at VSS read 0.32 %, and one with SW back at
-0.42 um beside the dummy 0.36 %, so the dummy's own edges cost about 0.04 points there. The
+0.33 to 0.36 %. In a copy with the dummy's gate held at VSS the rising step read 0.32 % (the
+falling one 0.39 %), and in one with SW back at 0.42 um beside the dummy 0.36 %, so the dummy's
+own edges cost about 0.04 points there. The
 whole ``signoff run`` of the hdc configuration, clean in DRC and LVS, reads 0.359, 0.039, 0.274,
 0.545 and 0.997 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (extracted), against 0.33,
 0.14, 0.34, 2.65 and 1.09 % before, so the row is still missed at the two hot corners at 1.4 V.
@@ -600,9 +601,10 @@ samples of the two designs are not the same draws, and only the 30-sample figure
 ========================================
 
 At ff_hot_lv the output term comes from A3 rather than from hdc. On the schematic with the
-dummy, S3 sat 0.43 mV above VX at the fall of VALID (0.18 mV at ss_cold, 0.10 mV at tt) while O
+dummy of note 44, S3 sat 0.43 mV above VX at the fall of VALID (0.18 mV at ss_cold, 0.10 mV at tt) while O
 was 0.10 mV above it. An offset at S3 reaches the output multiplied by about 1 + Rf g(M2), about
-three there. A copy with a 0.43 mV source in A3's VX input read -0.16 mV in place of +1.20 mV.
+three there. A copy with a source that lowered A3's VX input by 0.43 mV read -0.16 mV in place
+of +1.20 mV.
 The offset is the op-amp's own and not its load's. In a copy where the i-to-v DC sink's spare
 SRC copy sourced Idc into VOUT, so that A3 carried no DC, the output read +2.46 mV at ff_hot_lv
 and +0.56 mV at tt, with S3 0.82 mV above VX at ff_hot_lv. That copy was not kept. A1 and A2

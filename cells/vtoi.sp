@@ -33,10 +33,13 @@ xdc   VDD   VSS   VX    VCM   IBS   S1    IN    SAMP  SGATE dcsink
 * auto-zero of A1
 * ================================================================
 
-* CAZ1 0.99 pF, about A1's input capacitance. The dummy below is
-* what keeps xsa's charge out of the offset: without it the input
-* offset reads -3.9 mV at 18 dB, with it about 0.03 mV.
-xcaz  X1    P1                sky130_fd_pr__cap_mim_m3_1 w=22   l=22
+* CAZ1 about 2.9 pF, three times A1's input capacitance, so that X1
+* gets three quarters of S1's error. At 18 dB a single divider unit
+* feeds A1 back, and with 0.99 pF V1 had not recovered from the
+* auto-zero by the end of the hdc sample (THD -39 dB at ss_hot_lv).
+* The dummy below keeps xsa's charge out of the offset: without it the
+* input offset read -3.9 mV at 18 dB.
+xcaz  X1    P1                sky130_fd_pr__cap_mim_m3_1 w=38   l=38
 
 * normal path
 xsn   P1    PVAZN S1    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -502,3 +502,85 @@ and S2, and its offset is the source voltage that its output current stands for 
 2 mV step of the source). In the first 30-sample run at tt two samples had not settled before a
 step at 16 us: A1 starts railed from the operating point and takes up to 13 periods to recover.
 The step is now at 22 us.
+
+43. THD at 18 dB, hot at 1.4 V
+==============================
+
+The thd bench read -39.2 dB at ss_hot_lv, gain code 3 (extracted), with the second, third and
+fourth harmonics at -41.2, -45.1 and -48.5 dB. The hdc schematic read -38.3 dB there, so the
+drawing is not the cause, and the other codes read -48.0 to -48.9 dB. A copy of the deck that
+saves the inner nodes (schematic) showed the error at S1. At the end of the hdc sample window S1
+lay between 0.80 mV below and 0.52 mV above VX, and the second harmonic of that error is -40 dB
+against the 24.5 mV input. At gain code 0 the same error is -66 dB against the input, and S2, N,
+O and S3 behaved alike at both codes.
+
+A1's normal path is open from 500 to 750 ns. In its auto-zero V1 sits at VX, so the single
+divider unit of code 3 carries almost no current and S1 follows the input through Rin. At -FS,
+S1 was 18 mV below VX when the path closed, and V1 had to climb from 448 to about 640 mV. The
+loop that does this has a DC feedback of one unit against Rin, with the unit near saturation at
+that end, and X1 received only half of S1's error through CAZ1 (0.99 pF), which works against
+A1's own input capacitance. V1 rose at about 0.8 V/us, and S1 was still 0.8 mV below VX when the
+window closed and 0.3 mV above it at +FS.
+
+44. Larger auto-zero capacitor of A1
+====================================
+
+The candidates were screened with a five-level DC staircase at the input (four periods a level,
+schematic, ss_hot_lv, 18 dB), whose held outputs give a static estimate of the distortion. The
+baseline read -37.5 dB, with S1 0.76 mV below VX at -FS. The estimates of the candidates are
+listed below.
+
+* The lead capacitor of the always-on divider unit removed: -42.5 dB, S1 0.51 mV low. Its
+  0.13 pF adds Cl/g to the slow time constant of A1's loop, g being the unit's conductance
+  seen from V1.
+* A1's bias doubled by a second leg in biasmir: -43.7 dB, S1 0.32 mV low. It would cost about
+  75 uA of supply current at tt, past the specification's limit.
+* CAZ1 at 2.9 pF, so that X1 gets three quarters of S1's error: -43.2 dB, S1 0.11 mV low.
+* CAZ1 at 2.9 pF with the lead capacitor removed: -47.2 dB, S1 within 0.1 mV.
+
+On the thd bench (extracted) CAZ1 at 2.9 pF read -46.6 dB at ss_hot_lv, 18 dB, with the
+harmonics at -51.6, -51.8 and -51.0 dB, and -64.5 dB at tt, 18 dB. Removing the lead capacitor
+as well read -47.3 dB, but A1's normal-path margin at 18 dB fell from 75.6 to 57.0 degrees at
+ss_cold and from 75.9 to 59.8 degrees at tt, so the capacitor stays. With CAZ1 at 2.9 pF the
+lowest margin of the loop-gain bench over the five corners and codes 0 and 3 was 63.2 degrees
+(A1's normal path, ss_hot_lv, 0 dB), and 63.9 degrees at ss_cold, 1.95 V (a DC sink).
+
+The figures at ss_hot_lv, 18 dB in this note come from copies of the decks run outside
+``signoff sim``, without its start-up file. The final netlist read -46.8 dB that way and
+-46.3 dB in ``signoff sim``, so figures of the two kinds differ by about 0.5 dB.
+
+45. VX kicked by A1's auto-zero
+===============================
+
+The larger CAZ1 cost the other codes at ss_hot_lv, which read -46.2, -46.5 and -47.4 dB at
+codes 0 to 2 (extracted), and -50.2 against -53.0 dB at code 0 on the schematic (copies). When
+A1's auto-zero starts, X1 is pulled towards V1 and drives P1 through CAZ1, and xsb passes that
+charge into VX. At code 0 VX jumped by +6.8 and -3.8 mV at -FS and +FS with 0.99 pF, and by
++11.4 and -5.4 mV with 2.9 pF. A second, smaller kick follows when the normal path closes at
+750 ns. What was left of both at the end of VALID was 0.37 mV of fundamental on VX, against
+0.16 mV before (schematic, code 0), and VX is the reference of A3 and of the held node O.
+
+The VX decoupling is now 8.2 pF instead of 4 pF, which gave 1.0 to 1.1 dB back at codes 0 to 2.
+A VX divider with twice the current as well, tried in copies, read 0.9 dB worse at code 0 and
+0.7 dB better at 18 dB than the capacitor alone, and was not kept. Only capacitors changed. The
+headroom bench (hdc schematic, 18 dB, both signs of full scale) at ss_cold, ss_hot_lv and
+ff_hot_lv reads the switch overdrives of the crossings record within 1 mV, and every op-amp pair
+keeps 0.15 V or more of drain room. With both changes the benches read as shown in the table
+below (extracted, ``signoff sim``).
+
+=========  ============  =========  =============================================
+bench      corner        gain code  figure
+=========  ============  =========  =============================================
+thd        ss_hot_lv     0 to 3     -47.3, -47.7, -48.3 and -46.3 dB
+thd        tt            3          -67.4 dB
+function   ss_hot_lv     3          2.18 %
+settling   ss_hot_lv     0          2.83 % (2.65 % before the changes)
+startup    ss_hot_lv                13.3 us
+offset     tt            3          0.30 mV without mismatch (0.31 mV before)
+loopgain   five corners  0 and 3    63.1 degrees or more, 64.3 at ss_cold, 1.95 V
+=========  ============  =========  =============================================
+
+The settling row stays missed at ss_hot_lv. The extracted cell still reads about 4 dB below the
+schematic at code 0 (-48.6 against -53.0 dB before these changes, copies), and the staircase
+shows a memory of about 1 mV at the output that lasts more than four periods after a full-scale
+level. Neither has been traced.

@@ -573,6 +573,9 @@ bench      corner        gain code  figure
 =========  ============  =========  =============================================
 thd        ss_hot_lv     0 to 3     -47.3, -47.7, -48.3 and -46.3 dB
 thd        tt            3          -67.4 dB
+thd        ss_cold       0 and 3    -61.2 and -68.1 dB
+thd        ff_hot        3          -66.1 dB
+thd        ff_hot_lv     3          -56.0 dB (gain step 0.79 dB, as before)
 function   ss_hot_lv     3          2.18 %
 settling   ss_hot_lv     0          2.83 % (2.65 % before the changes)
 startup    ss_hot_lv                13.3 us

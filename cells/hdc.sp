@@ -34,16 +34,18 @@ xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * switches, all at VX when closed
 * ================================================================
 
-* SW1: short, because its resistance with A2's 1 pF input is a pole in
-* the auto-zero loop; narrow, because its charge on CAZ is the residual
-* offset
+* SW1: short, because its resistance with A2's input and, through SW2,
+* CAZ is a pole in the auto-zero loop; narrow, because its charge on CAZ
+* is the residual offset
 xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * SW2 sets how much of the held value's kick on P, through CAZ when SW1
-* closes, stays on CAZ as a gain error: 1.5 mV per 100 mV held at
-* ss_hot_lv with 0.42/0.5, 1.05 mV with 0.6/0.4. A 0.95/0.3 switch left
-* 0.5 mV but cost 3 to 7 dB of THD at gain code 3.
-xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.6  l=0.4  ad=0.174 as=0.174 pd=1.78 ps=1.78
+* closes, stays on CAZ as a gain error: 2 % of the held swing with
+* 0.6/0.4 at ff, 125 C, 1.4 V, where P recovered with about 50 ns in the
+* 125 ns window, and 0.6 % with 1.2/0.4. A wider SW2 ties CAZ to X
+* through SW1 inside A2's auto-zero crossover: 2.4/0.4 left 48 deg there
+* at ss, 125 C, 1.4 V, and 1.2/0.4 keeps 58 deg.
+xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.4  ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * SWn: in the sample loop only, charge irrelevant
 xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58

@@ -18,14 +18,16 @@ xpt5  tail IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 
 xp1   d1   INN  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   pd=400.6 ps=400.6
 xp2   d2   INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   pd=400.6 ps=400.6
 
-* mirror load, 32 um2 a device: at 8 um2 its mismatch set most of the
-* op-amp's offset (1.95 mV sigma, now 0.7 mV). W/L 8 keeps xn6 (W/L 28)
-* at the same current density with 3.5 times the current
-xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Mirror load, lvt. With standard nMOS its VGS left the pair 0.19 V of
+* drain at ff, 125 C, 1.4 V, and the loaded gain fell to 41 dB there; lvt
+* gives the pair 0.30 V and 49 dB. At 64 um2 a device its weaker matching
+* keeps the op-amp's sigma within 5 % of the 32 um2 standard mirror. W/L 8
+* keeps xn6 (W/L 28) at the same current density with 3.5 times the current
+xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=22.6 l=2.83 ad=6.55 as=6.55 pd=45.78 ps=45.78
+xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=22.6 l=2.83 ad=6.55 as=6.55 pd=45.78 ps=45.78
 
-* second stage, 44 uA
-xn6   OUT  d2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
+* second stage, 44 uA, lvt to follow the mirror's gate voltage
+xn6   OUT  d2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=28  l=1 ad=8.12 as=8.12 pd=56.6  ps=56.6
 xp7   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=35  l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * compensation: Cc 1.57 pF, nulling resistor about 9 kohm

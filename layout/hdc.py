@@ -18,15 +18,15 @@ import klayout.db as db
 SIZES = {
     #  name       w        l       count   rows
     "pair":    (200.0,   2.0,    16,     2),    # xp1, xp2
-    "mirror":  (16.0,    2.0,    4,      1),    # xn1, xn2
-    "second":  (28.0,    1.0,    4,      1),    # xn6
+    "mirror":  (22.6,    2.83,   4,      1),    # xn1, xn2, lvt
+    "second":  (28.0,    1.0,    4,      1),    # xn6, lvt
     "load":    (35.0,    1.0,    4,      1),    # xp7
     "bias":    (4.0,     1.0,    1,      1),    # xpb
     "tail":    (4.0,     1.0,    5,      1),    # xpt1 to xpt5, copies of xpb
     "rz":      (0.35,    8.0,    1,      1),    # xrz
     "cc":      (28.0,    28.0,   1,      1),    # xcc
     "sw1":     (0.6,     0.15,   1,      1),
-    "sw2":     (0.6,     0.4,    1,      1),
+    "sw2":     (1.2,     0.4,    1,      1),
     "swn":     (1.0,     0.15,   1,      1),
     "sw":      (0.42,    0.15,   1,      1),
     "unit":    (1.1,     16.0,   8,      1),    # xm1a.., xm2a..
@@ -150,7 +150,7 @@ class Block:
         self.buses.append((supply, y + 0.205, None))
         self.top = y + 0.41 + 0.6
 
-    def row(self, w, l, regions, gates, bars, down, dummies=(True, True), heads="top"):
+    def row(self, w, l, regions, gates, bars, down, dummies=(True, True), heads="top", lvt=False):
         """regions: net of each source or drain strip; gates: net of each gate;
         bars: {gate net: "top" or "bottom"}; down: nets whose buses lie below the row,
         nearest the row first; heads: the side of the dummy gates' heads."""
@@ -177,7 +177,7 @@ class Block:
         # diffusion and implants
         self.diffs.append(rect("diff", x0, y0, x_end, y0 + w))
         rect(well, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
-        if self.kind == "p":
+        if self.kind == "p" or lvt:
             rect("lvtn", x0 - 0.18, y0 - 0.18, x_end + 0.18, y0 + w + 0.18)
 
         # source and drain columns
@@ -370,13 +370,13 @@ def nmos_block(x, y):
     for unit in centroid(fingers // 2, fingers // 2):
         regions += ["d1" if unit == "a" else "d2", "VSS"]
         gates += ["d1", "d1"]
-    block.row(w / fingers, l, regions, gates, {"d1": "top"}, ["VSS"])
+    block.row(w / fingers, l, regions, gates, {"d1": "top"}, ["VSS"], lvt=True)
     block.tap()
 
     # second stage xn6
     w, l, fingers, _ = SIZES["second"]
     regions = ["VSS"] + ["O" if n % 2 == 0 else "VSS" for n in range(fingers)]
-    block.row(w / fingers, l, regions, ["d2"] * fingers, {"d2": "top"}, ["VSS"])
+    block.row(w / fingers, l, regions, ["d2"] * fingers, {"d2": "top"}, ["VSS"], lvt=True)
     block.tap()
 
     # nulling resistor

@@ -42,10 +42,10 @@ xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174
 * SW2 sets how much of the held value's kick on P, through CAZ when SW1
 * closes, stays on CAZ as a gain error: 2 % of the held swing with
 * 0.6/0.4 at ff, 125 C, 1.4 V, where P recovered with about 50 ns in the
-* 125 ns window, and 0.6 % with 1.2/0.4. A wider SW2 ties CAZ to X
-* through SW1 inside A2's auto-zero crossover: 2.4/0.4 left 48 deg there
-* at ss, 125 C, 1.4 V, and 1.2/0.4 keeps 58 deg.
-xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=1.2  l=0.4  ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 125 ns window. A wider SW2 ties CAZ to X through SW1 inside A2's
+* auto-zero crossover (2.4/0.4 left 48 deg at ss, 125 C, 1.4 V), and at
+* 1.2/0.4 one mismatch sample at ss, -40 C never settled its offset.
+xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.9  l=0.4  ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * SWn: in the sample loop only, charge irrelevant
 xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58

@@ -21,7 +21,7 @@ xp2   d2   INP  tail VDD  sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58   as=58   
 * Mirror load, lvt. With standard nMOS its VGS left the pair 0.19 V of
 * drain at ff, 125 C, 1.4 V, and the loaded gain fell to 41 dB there; lvt
 * gives the pair 0.30 V and 49 dB. At 64 um2 a device its weaker matching
-* keeps the op-amp's sigma within 5 % of the 32 um2 standard mirror. W/L 8
+* keeps the op-amp's sigma within 6 % of the 32 um2 standard mirror. W/L 8
 * keeps xn6 (W/L 28) at the same current density with 3.5 times the current
 xn1   d1   d1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=22.6 l=2.83 ad=6.55 as=6.55 pd=45.78 ps=45.78
 xn2   d2   d1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=22.6 l=2.83 ad=6.55 as=6.55 pd=45.78 ps=45.78

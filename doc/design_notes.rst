@@ -502,3 +502,148 @@ and S2, and its offset is the source voltage that its output current stands for 
 2 mV step of the source). In the first 30-sample run at tt two samples had not settled before a
 step at 16 us: A1 starts railed from the operating point and takes up to 13 periods to recover.
 The step is now at 22 us.
+
+43. Auto-zero memory at ff, 125 C, 1.4 V
+========================================
+
+The loss of note 36 was traced on the schematic at ff_hot_lv, gain code 0, in a copy of the
+function deck with zero-volt probes in Rin, the divider, the v-to-i output device, M1, M2 and Rf,
+and with P, X, N, S1 and S2 saved. The fitted chain gain was 0.931 (function 7.9 %), and two
+copies lost most of it: the v-to-i output device against the divider (0.972) and M2 against the
+v-to-i output (0.968). Both straddle S2, which sat 11 mV per volt of input from VX at the end of
+the sample window, 2.4 % of the swing of V and O. Most of that was already on P when A2's
+auto-zero ended: -9.5 mV per volt of input at 120 ns, against -0.2 mV at tt. When SW1 closes on
+the held value, X and, through CAZ, P are kicked, and P returns through SW2 with a time constant
+of about 50 ns at ff_hot_lv against 18 ns at tt. What is left at 125 ns stays on CAZ and follows
+the last held sample, as in note 24, and at this corner it is about twice what note 24 found at
+ss_hot_lv. Three SW2 sizes were simulated on the schematic with the op-amp of the time, at gain
+code 0:
+
+* 1.2/0.4 um: P -2.7 mV per volt at the end of the auto-zero, function 4.74 %;
+* an lvt device of 0.6/0.4 um: -5.3 mV per volt, 5.87 %;
+* 2.4/0.4 um: under 0.1 mV per volt, 3.89 %.
+
+With SW2 at 2.4/0.4 um and the extracted cell, the function bench read 3.43 and 5.40 % at gain
+codes 0 and 3 at ff_hot_lv, and the THD bench at gain code 3 there read a gain error of 0.37 dB
+and a THD of -51.7 dB. Note 45 gives the size that was kept.
+
+44. Op-amp gain at ff, 125 C, 1.4 V
+===================================
+
+After note 43, gain code 3 still read 6.04 % at ff_hot_lv (schematic). Rin carried 3.3 % less
+current than the input asked for, because S1 followed the input by 30 mV per volt. V1 swings
+eight times the input at 18 dB, and A1 in place had an effective gain of about 210 there (X1
+against V1 at the end of the sample window). The op-amp alone had 62.0 dB of DC gain at
+ff_hot_lv against 74.7 dB at tt, and 41.3 against 54.2 dB with 12 kohm of load, about what the
+16 units of A1 or A2 present. The first stage made the difference. The pair's drain sat 0.19 V
+from its tail, 0.08 V above VDSAT, so the pair's gds was 8.0 uS against 1.8 uS at tt and the
+stage's gain 20 against 73. That drain is the mirror's VGS, so the mirror and the second stage
+are now lvt nMOS. At the old 16/2 and 28/1 um the pair kept 0.30 V, the loaded gain rose to
+48.5 dB and the function bench read 1.99 % at gain code 3 (schematic), but the op-amp's offset
+sigma rose from 1.05 to 1.45 mV (60 seeds of the op-amp alone as a follower at tt), because the
+kit's lvt nMOS matches 1.6 times worse for the same area. The mirror is now 22.6/2.83 um, the
+same W/L at twice the area, which gives 1.11 mV and a loaded gain of 49.4, 53.8, 54.4, 51.3 and
+52.8 dB at ff_hot_lv, tt, ss_cold, ss_hot_lv and ff_hot. With SW2 at 2.4/0.4 um and the
+extracted cell the function bench read 0.94 and 2.14 % at gain codes 0 and 3 at ff_hot_lv.
+
+Two other changes were tried and not kept. A wider auto-zero switch on P1 (xsb 2/0.15 um)
+changed nothing (4.46 against 4.74 % with SW2 at 1.2/0.4 um), so the error at S1 comes from A1's
+gain and not from its auto-zero. A larger CAZ1 (31 by 31 um) took gain code 3 from 6.04 to 5.12 %
+with the standard mirror and from 1.99 to 1.21 % with the lvt one, but CAZ1 sits in both of A1's
+loops and the lvt mirror alone meets the row.
+
+45. A2 auto-zero margin with a wider SW2
+========================================
+
+With SW2 at 2.4/0.4 um and the lvt op-amp, the loop-gain bench read 48.2 degrees for A2 in
+auto-zero at ss_hot_lv, and 51.3 degrees with the standard op-amp (schematic), where the last
+whole run's lowest margin at ss_hot_lv was 64.4 degrees. A strong SW2 holds CAZ's bottom plate
+at VX inside A2's crossover, so CAZ loads X through SW1 and adds a pole near
+1/(R_SW1 (C_X + CAZ)). A wider SW1 restores the margin, but its charge on X is the residual
+offset. With SW1 at 1.2/0.15 um the output offset rose by 0.16 mV (tt, extracted, no mismatch)
+and the offset row read 3.03 mV at tt over its 30 samples (extracted), so SW1 stays 0.6/0.15 um.
+The sizes below were simulated with the lvt op-amp on the schematic; the function figure is
+from ff_hot_lv, gain code 3, and the margin is A2's in auto-zero at ss_hot_lv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SW1 (um)
+     - SW2 (um)
+     - Function
+     - A2 auto-zero margin
+   * - 0.6/0.15
+     - 1.2/0.4
+     - 3.44 %
+     - 58.4 deg
+   * - 0.6/0.15
+     - 1.6/0.4
+     - 2.86 %
+     - 53.6 deg
+   * - 0.6/0.15
+     - 2.4/0.4
+     - 2.77 %
+     - 48.2 deg
+   * - 0.9/0.15
+     - 1.6/0.4
+     - 3.22 %
+     - 61.9 deg
+   * - 0.9/0.15
+     - 2.4/0.4
+     - 3.19 %
+     - 56.5 deg
+   * - 1.2/0.15
+     - 2.4/0.4
+     - 3.06 %
+     - 61.6 deg
+
+With SW2 at 1.2/0.4 um and SW1 at 0.6/0.15 um the offset row read 2.91 mV at tt over its 30
+samples (sigma 0.917 mV, extracted), against 2.65 mV (sigma 0.83 mV) in the last whole run. By
+estimate the lvt mirror adds only about 0.02 mV to that sigma through A3. The kit's lvt nMOS
+model draws two numbers where the standard one draws one, so the two netlists get different
+draws, and that is the likelier cause of the rest. Note 46 gives the size that was kept.
+
+46. Offset sample that did not settle at ss_cold
+================================================
+
+With SW2 at 1.2/0.4 um the offset row at ss_cold had no value for sample 10 of 30 (extracted):
+its held output wandered by 5 to 27 uV from period to period after the first five, and one
+period jumped by 150 uV, so it never met the measurement's 20 uV a period. Rerun alone, the
+sample gave the same waveform, and VX, VCM, both sink gates and both start-up detectors stayed
+within 1 uV of their final values, while X1, V1 and O moved with the output. The same sample
+with SW2 at 0.6/0.4 or 0.9/0.4 um settled, in 6 and 4 periods, to an input offset of 1.07 and
+1.12 mV. These two runs, like the next figures, edit SW2's width in the extraction of the
+1.2 um drawing. With the lvt op-amp the function bench at ff_hot_lv, gain code 3, reads 6.49,
+4.29 and 3.02 % with SW2 at 0.6, 0.9 and 1.2 um. SW2 is now 0.9/0.4 um. The cause
+of the wander at 1.2 um was not found.
+
+With SW2 at 0.9/0.4 um, SW1 at 0.6/0.15 um and the lvt op-amp, the rows below were run with the
+extracted cell; the other rows and corners were not run on this state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+   * - function, gain codes 0 to 3
+     - ff_hot_lv
+     - 3.00, 3.10, 3.41, 4.30 %
+   * - function, gain codes 0 to 3
+     - tt
+     - 0.31, 0.28, 0.27, 0.26 %
+   * - gain step, gain codes 0 to 3
+     - ff_hot_lv
+     - 0.30, 0.28, 0.29, 0.34 dB
+   * - THD, gain codes 0 to 3
+     - ff_hot_lv
+     - -57.2, -59.9, -60.1, -53.8 dB
+   * - settling
+     - ff_hot_lv, ss_hot_lv
+     - 0.62, 2.77 %
+   * - offset, 30 samples
+     - ss_cold
+     - 2.88 mV
+   * - phase margin, lowest
+     - ss_cold (1.95 V), ss_hot_lv
+     - 65.9 (63.9), 62.6 deg

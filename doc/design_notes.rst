@@ -635,9 +635,15 @@ extracted cell; the other rows and corners were not run on this state.
    * - gain step, gain codes 0 to 3
      - ff_hot_lv
      - 0.30, 0.28, 0.29, 0.34 dB
+   * - gain step, gain codes 0 to 3
+     - tt
+     - 0.20, 0.18, 0.16, 0.12 dB
    * - THD, gain codes 0 to 3
      - ff_hot_lv
      - -57.2, -59.9, -60.1, -53.8 dB
+   * - THD, gain codes 0 to 3
+     - tt
+     - -62.2, -64.1, -65.0, -68.0 dB
    * - settling
      - ff_hot_lv, ss_hot_lv
      - 0.62, 2.77 %

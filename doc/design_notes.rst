@@ -430,8 +430,8 @@ A straight-line fit through the held samples gives a gain of 0.925 at gain code 
 gain code 3 there, against 0.978 at tt, with offsets under 0.6 mV. The same corner at 27 C reads
 2.4 % and ff_hot at 1.95 V 0.9 %, so the loss needs both the heat and the low supply. The
 crossings record gives the op-amp input pairs 0.18 to 0.20 V of drain at that corner, against
-0.39 V at ss_cold; whether their loss of gain is the whole cause has not been shown. The row is
-on the pending list.
+0.39 V at ss_cold; whether their loss of gain is the whole cause had not been shown. Notes 50 to
+53 trace the loss to A2's auto-zero memory and to the op-amp's first-stage gain, and mend both.
 
 37. DC sink amplifier without drain room at 125 C and 1.4 V
 ===========================================================
@@ -457,7 +457,8 @@ SRC copies now take the gate through 12 kohm, so two thirds of the gate charge l
 above about 400 kHz, which makes a zero near the crossing; no DC flows in the resistor, so the
 copies stay exact. The loop-gain bench reads 61.7 degrees at ss_cold with vdd = 1.95 and 63.9,
 69.3, 66.0, 72.8 and 73.4 degrees at ss_cold, tt, ff_hot_lv, ss_hot_lv and ff_hot (worst of the
-two sinks and the four gain codes, with the VX resistor of note 41).
+two sinks and the four gain codes). Those runs also had the 50 kohm VX resistor of note 41, which
+was not kept; the landed sink's margins are those of the whole run in the datasheet.
 
 39. Folded DC sink amplifier slewed at its fold current
 =======================================================
@@ -851,3 +852,28 @@ extracted cell; the other rows and corners were not run on this state.
    * - phase margin, lowest
      - ss_cold (1.95 V), ss_hot_lv
      - 65.9 (63.9), 62.6 deg
+
+54. THD at 18 dB after the three changes were combined
+=======================================================
+
+The changes of notes 44 and 45 (SW's dummy), 48 and 49 (CAZ1 and the VX decoupling) and 51 to 53
+(the lvt op-amp load and SW2 at 0.9/0.4 um) were each made on the design before the others. At
+ss_hot_lv, gain code 3, the thd bench read -46.3 dB with the changes of notes 48 and 49 alone,
+and -39.3 dB once all three were merged (extracted hdc, ``signoff sim``). Runs of the merged
+cells with one change backed out read as listed below, all at ss_hot_lv, gain code 3, extracted.
+
+==============================================  ========
+Cells                                           THD
+==============================================  ========
+all three changes                               -39.3 dB
+SW2 back at 0.6/0.4 um                          -42.2 dB
+op-amp load back to standard nMOS               -40.1 dB
+SW back at 0.42/0.15 um, no dummy               -42.3 dB
+notes 44, 45, 48 and 49, SW2 at 0.6/0.4 um      -42.9 dB
+notes 48 and 49 alone                           -46.3 dB
+==============================================  ========
+
+No single change accounts for the loss, and each of the three costs 1 to 3 dB on top of the
+others, so the error that note 47 found at S1 sits close to the limit and moves with any load on
+S2 and with A1's loop. SW2 at 0.6/0.4 um would also take the gain step at ff_hot_lv, gain code 3,
+to 0.53 dB, past its 0.5 dB limit. The cells stay as merged and the THD row stays open.

@@ -21,7 +21,7 @@ xrf7  rf6   rf7   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf8  rf7   rf8   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf9  rf8   IN    VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 
-* lead capacitor 0.51 pF: Cf Rf about C(S3) R(S3), 1.2 pF x 18 kohm,
+* feedforward capacitor 0.51 pF: Cf Rf about C(S3) R(S3), 1.2 pF x 18 kohm,
 * keeps the feedback factor flat near 0.3 through A3's crossover
 xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 

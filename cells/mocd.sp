@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 .subckt mocd VDD VSS A B EN1 EN2 EN3
 
-* Every unit is the stage's common SM device (7.5 uS at tt). Its lead
+* Every unit is the stage's common SM device (7.5 uS at tt). Its feedforward
 * capacitor is 0.13 pF: it lifts A1's feedback factor near crossover,
 * while a full cancellation of the S1 pole (0.46 pF) left a slow
 * pole-zero pair at 2.6 MHz that hdc's sample window could not wait

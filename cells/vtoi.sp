@@ -64,7 +64,7 @@ xsd   X1    PVAZN X1    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  
 
 xmocd VDD   VSS   S1    V1    EN1   EN2   EN3   mocd
 
-* output device, eight units. It carries no lead capacitors: they
+* output device, eight units. It carries no feedforward capacitors: they
 * would load S2, the sampling node of hdc, with 3.7 pF and slow its
 * settling to about 150 ns, and the copy is sampled long after any
 * high-frequency error has gone

@@ -39,14 +39,14 @@ compares VCM/2 with VDD/4, both near VX, using the stage's own op-amp design wit
 feedback divider. VCM is within 4 mV of VDD/2 at the three corners (schematic, own deck).
 This replaces the flipped voltage follower of the plan.
 
-4. Lead capacitors on the v-to-i output device slowed hdc sampling
-==================================================================
+4. Feedforward capacitors on the v-to-i output device slowed hdc sampling
+=========================================================================
 
-With a 0.46 pF lead capacitor on each of the eight output units, the hdc sampling node S2 carried
+With a 0.46 pF feedforward capacitor on each of the eight output units, the hdc sampling node S2 carried
 3.7 pF. During auto-zero S2 floats about 30 mV from VX, and the sample loop had to discharge it
 through M1, which took longer than the 312.5 ns window at -FS. The unsettled error differed
 between the two signs and gave HD2 of -48 dB at tt, gain code 0. The output units now carry no
-lead capacitors (the divider units keep theirs, switched with their enables). THD at tt, gain
+feedforward capacitors (the divider units keep theirs, switched with their enables). THD at tt, gain
 code 0 is -60 dB.
 
 5. Charge of A1's auto-zero switch read as 3.9 mV of offset
@@ -57,11 +57,11 @@ and referred to the input it read -3.9 mV at 18 dB. A shorted half-width dummy s
 turns on when the normal-path switch closes and takes the charge back; the input offset is then
 about 0.03 mV at tt.
 
-6. Lead capacitors across disabled divider units
-================================================
+6. Feedforward capacitors across disabled divider units
+=======================================================
 
 A capacitor across a disabled MOCD unit still conducts at high frequency, so the divider ratio
-drifted from 8/k toward 1 above the feedback pole. Each lead capacitor now sits behind its own
+drifted from 8/k toward 1 above the feedback pole. Each feedforward capacitor now sits behind its own
 switch, driven by the unit's enable.
 
 7. Hold capacitor of 1 pF did not settle at ss_cold
@@ -83,13 +83,13 @@ crossover; the margin is 61 degrees there. Note 24 gives the present switch size
 Held nodes in loop-gain decks given 1 Tohm still railed A1 and A2, because gmin on the junctions
 of those nodes is itself 1 Tohm. The decks use 1 Gohm with its noise turned off.
 
-10. Divider lead capacitors made a slow doublet
-===============================================
+10. Divider feedforward capacitors made a slow doublet
+======================================================
 
 With 0.46 pF across each divider unit, the divider's R and C made a pole-zero pair near 2.6 MHz in
 A1's loop. Each period A1's normal path reopens at 750 ns after its auto-zero, and the slow tail
 of that pair left V1 a few mV short at the end of the next sample window. The hdc settling bench
-read 1.15 % at tt and 3.9 % at ss_cold. The divider's lead capacitors are now 0.13 pF a unit; settling
+read 1.15 % at tt and 3.9 % at ss_cold. The divider's feedforward capacitors are now 0.13 pF a unit; settling
 read 0.30 % at tt and 0.35 % at ss_cold after the change, and A1's loop kept at least 55.6
 degrees.
 
@@ -372,7 +372,7 @@ became -0.976 and the output offset bench read -1.38 mV (extracted).
 
 The first match of that drawing found O and P joined to VSS. The VSS sheet under the capacitor
 ring had been drawn from the row's lower edge instead of the ring's, 3.5 um lower, which put the
-level of the drops on the VSS track, where the met2 leads from the bottom plates touched it. The
+level of the drops on the VSS track, where the met2 straps from the bottom plates touched it. The
 sheet starts at the ring again.
 
 33. Dummy heads beside the switch gates
@@ -644,16 +644,16 @@ schematic, ss_hot_lv, 18 dB), whose held outputs give a static estimate of the d
 baseline read -37.5 dB, with S1 0.76 mV below VX at -FS. The estimates of the candidates are
 listed below.
 
-* The lead capacitor of the always-on divider unit removed: -42.5 dB, S1 0.51 mV low. Its
+* The feedforward capacitor of the always-on divider unit removed: -42.5 dB, S1 0.51 mV low. Its
   0.13 pF adds Cl/g to the slow time constant of A1's loop, g being the unit's conductance
   seen from V1.
 * A1's bias doubled by a second leg in biasmir: -43.7 dB, S1 0.32 mV low. It would cost about
   75 uA of supply current at tt, past the specification's limit.
 * CAZ1 at 2.9 pF, so that X1 gets three quarters of S1's error: -43.2 dB, S1 0.11 mV low.
-* CAZ1 at 2.9 pF with the lead capacitor removed: -47.2 dB, S1 within 0.1 mV.
+* CAZ1 at 2.9 pF with the feedforward capacitor removed: -47.2 dB, S1 within 0.1 mV.
 
 On the thd bench (extracted) CAZ1 at 2.9 pF read -46.6 dB at ss_hot_lv, 18 dB, with the
-harmonics at -51.6, -51.8 and -51.0 dB, and -64.5 dB at tt, 18 dB. Removing the lead capacitor
+harmonics at -51.6, -51.8 and -51.0 dB, and -64.5 dB at tt, 18 dB. Removing the feedforward capacitor
 as well read -47.3 dB, but A1's normal-path margin at 18 dB fell from 75.6 to 57.0 degrees at
 ss_cold and from 75.9 to 59.8 degrees at tt, so the capacitor stays. With CAZ1 at 2.9 pF the
 lowest margin of the loop-gain bench over the five corners and codes 0 and 3 was 63.2 degrees
@@ -854,7 +854,7 @@ extracted cell; the other rows and corners were not run on this state.
      - 65.9 (63.9), 62.6 deg
 
 54. THD at 18 dB after the three changes were combined
-=======================================================
+======================================================
 
 The changes of notes 44 and 45 (SW's dummy), 48 and 49 (CAZ1 and the VX decoupling) and 51 to 53
 (the lvt op-amp load and SW2 at 0.9/0.4 um) were each made on the design before the others. At

@@ -78,7 +78,7 @@ configuration.
      - An input pair sized for 0.3 mV without auto-zero loads S1, S2 and S3 with 5 to 7 pF
        and leaves A1 with 20 to 31 degrees.
      - blocks phase margin
-     - A1 auto-zeroed; pair 400 um2 a device in weak inversion; lead capacitors across MOCD
+     - A1 auto-zeroed; pair 400 um2 a device in weak inversion; feedforward capacitors across MOCD
        units and Rf.
      - loopgain bench at every gain code and configuration, three corners
    * - R8
@@ -149,7 +149,7 @@ independently, with the first landing (section 4); D1 and D4 came from that read
   six legs serve A1, A2, A3, the VCM buffer and the two DC sinks.
 - In hdc the summing node N floats with Ch during A2's auto-zero, so the previous held value
   survives the auto-zero in Ch's charge, while A2's output returns to VX.
-- The v-to-i output units carry no lead capacitors, and the divider's lead capacitors are
+- The v-to-i output units carry no feedforward capacitors, and the divider's feedforward capacitors are
   0.13 pF a unit, switched with their enables.
 - The op-amp draws about 72 uA (tail 25 uA, second stage 44 uA) instead of 60 uA.
 

@@ -17,7 +17,12 @@ def read_figures(log):
     for line in log.read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            figures[match["name"]] = float(match["value"])
+            # a figure printed again in one run (one print per step) keeps each print
+            name, count = match["name"], 1
+            while name in figures:
+                count += 1
+                name = f"{match['name']}.{count}"
+            figures[name] = float(match["value"])
     return figures
 
 
@@ -29,9 +34,11 @@ def collect(folders):
             match = SAMPLE.match(sample.name)
             if not sample.is_dir() or not match:
                 continue
-            log = sample / "post.log"
-            if not log.is_file():
-                problems.append(f"{sample}: no post.log")
+            # benches with a post-processing step print there, others in the run
+            log = next((sample / name for name in ("post.log", "run.log")
+                        if (sample / name).is_file()), None)
+            if log is None:
+                problems.append(f"{sample}: no post.log or run.log")
                 continue
             try:
                 figures = read_figures(log)

@@ -41,7 +41,19 @@ def test_mean_and_three_sigma(tmp_path):
     assert row(result.stdout, "ss_cold_gcode_0.0", "vos_out_mv")[1:] == [1.0, 0.0, 1.0]
 
 
-# a sample without its post-processing log fails the record
+# a bench that measures in its run prints its figures in run.log
+def test_figures_from_run_log(tmp_path):
+    sample = tmp_path / "tt_sample_1"
+    sample.mkdir()
+    (sample / "run.log").write_text("gain_err_db_3 = 0.25\nNote: Simulation executed from .control section\n")
+
+    result = run(tmp_path)
+
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row(result.stdout, "tt", "gain_err_db_3")[:2] == [1, 0.25]
+
+
+# a sample without any log fails the record
 def test_missing_sample_fails(tmp_path):
     write_samples(tmp_path, "tt", [0.5, 0.7])
     (tmp_path / "tt_sample_3").mkdir()
@@ -49,7 +61,7 @@ def test_missing_sample_fails(tmp_path):
     result = run(tmp_path)
 
     assert result.returncode != 0
-    assert "tt_sample_3: no post.log" in result.stdout
+    assert "tt_sample_3: no post.log or run.log" in result.stdout
 
 
 # an unreadable figure fails rather than being dropped

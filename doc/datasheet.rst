@@ -83,29 +83,61 @@ as its extracted layout (C-only extraction by Magic); every other block is a sch
 device models, junction areas and estimated wire loads. The sign-off corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.4 V, -40 C, R and C high), ff_hot (ff, 1.95 V, 125 C, R and C low),
 ss_hot_lv (ss, 1.4 V, 125 C, R and C low) and ff_hot_lv (ff, 1.4 V, 125 C, R and C high).
-Where a figure misses its limit this is stated.
+Where a figure misses its limit this is stated. The status column is the sign-off tool's own
+wording, which says "on the schematic" for every chain row because the other blocks are not
+drawn; in those runs hdc is its extraction.
 
 .. include:: characteristics.rst
+
+The rows missed in that run are THD at ss_hot_lv (-39.3 dB at 18 dB, -43.1 to -44.5 dB at the
+other gains), settling at tt (0.484 %) and ss_hot_lv (0.448 %), and the project's gain-change
+row (4.68 % at ss_hot_lv). They stand on the pending list with their design notes.
 
 The noise row, when run, is an estimate from a .noise analysis of the stage frozen in its sample
 state. It omits sampled and aliased noise, and it keeps the flicker noise of A1 and A2 that their
 auto-zero removes in operation, so it is not a measurement of the sampled stage.
 
-5. Modes
+5. Offsets and matching
+=======================
+
+The output offset by gain code is given below, as the mean and sigma of 30 mismatch samples
+(``make offset-gain``, commit 4bde8f9, hdc extracted, every other block a schematic). The spread
+hardly changes with the gain, so it comes after the divider, chiefly from A3, which is not
+auto-zeroed. Referred to the input it is 21.5 mV / 8 = 2.7 mV at 18 dB.
+
+=========  =================  =================  ====================
+Gain code  tt mean, sigma     ss_cold mean,      |mean| + 3 sigma,
+                              sigma              worst corner
+=========  =================  =================  ====================
+0 (0 dB)   +0.57, 5.92 mV     +0.99, 5.87 mV     18.6 mV
+1 (6 dB)   +0.67, 5.96 mV     +0.93, 5.90 mV     18.6 mV
+2 (12 dB)  +0.84, 6.14 mV     +0.80, 6.09 mV     19.3 mV
+3 (18 dB)  +1.02, 6.82 mV     +0.52, 6.84 mV     21.5 mV
+=========  =================  =================  ====================
+
+Without mismatch the output offset is -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
+there by A3's own offset (design notes 45 and 46).
+
+The v-to-i converter's own input offset, |mean| + 3 sigma of 30 samples, is 1.39 mV at tt and
+1.59 mV at ss_cold (``make vtoi-mismatch``, commit 4bde8f9, hdc extracted). Each gain's error against
+2^code, |mean| + 3 sigma of 30 samples with a DC input, is 0.21 to 0.26 dB at tt and 0.28 to
+0.33 dB at ss_hot_lv (``make gain-mismatch``, commit 4bde8f9, hdc extracted).
+
+6. Modes
 ========
 
-The figures of this section are recorded by the make targets named, with the half-delay cell
-extracted and every other block a schematic. They are not sign-off rows.
+The figures of this section are recorded by the make targets named at commit 4bde8f9, with the
+half-delay cell extracted and every other block a schematic. They are not sign-off rows.
 
 The recovery and hold figures are listed below.
 
 ==================================  ==========================================  ===============
 Mode                                Figure                                      Record
 ==================================  ==========================================  ===============
-Overload, 18 dB, 3 x full scale     3 (tt), 4 (ss_cold), 9 (ss_hot_lv)          make overload
+Overload, 18 dB, 3 x full scale     2 (tt), 3 (ss_cold), 9 (ss_hot_lv)          make overload
 for 4 us                            conversions to within 0.4 % of full scale
-Clock stopped 800 ns into a period  VOUT droop over 10 us: 9.9 mV (ff_hot),     make clockstop
-                                    6.0 mV (ff_hot_lv); VALID stays high
+Clock stopped 800 ns into a period  VOUT droop over 10 us: 14.3 mV (ff_hot),    make clockstop
+                                    8.9 mV (ff_hot_lv); VALID stays high
 Gain change                         VALID low for one conversion; see row       signoff run
                                     gain_change
 ==================================  ==========================================  ===============
@@ -115,7 +147,7 @@ gain control should discard that many conversions after an overload. With the cl
 held value rests on Ch alone and droops with the junction leakage of its switches, so VALID has
 meaning only while the clock runs.
 
-6. Layout
+7. Layout
 =========
 
 The half-delay cell with A2 is drawn by a klayout.db script. The input pair and its mirror are

@@ -184,17 +184,18 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - Folded loop amplifier: the pair folds into cascoded nMOS sinks, with a start-up kick
        (design notes of the DC sink). At ff_hot_lv the pair keeps 0.45 V and the fold sinks
        0.42 V of drain, and the replica sits within 0.02 mV of VX (headroom bench,
-       schematic); the function error there is 7.9 to 10.0 % (extracted hdc), now set by the
-       op-amps, whose input pairs keep 0.18 to 0.20 V of drain at that corner.
+       schematic). The function error there was then 7.9 to 10.0 %, set by A2's auto-zero memory
+       and by the op-amps' first-stage gain; with SW2 at 0.9/0.4 um and an lvt mirror load
+       (design notes 50 to 53) it is 4.98 % at worst (whole run of commit 4bde8f9, extracted hdc).
      - function and startup rows at five corners; ``make crossings``
    * - D3
      - hdc settling 4.75 % at ss_hot_lv, 1.3 to 2.6 % at 125 C and 1.4 V.
      - blocks settling
      - hdc units 1.1/16 um, Ch 0.53 pF, SW1 and SW2 resized, nulling resistor 9 kohm (design
        notes 22 to 27); held nodes drawn apart from O and the phase lines (notes 30 to 35).
-       Extracted, signoff run of commit 8416d40: 0.33 % tt, 0.14 % ss_cold, 0.34 % ff_hot, 2.65 %
-       ss_hot_lv, 1.09 % ff_hot_lv.
-       Missed at the two hot corners at 1.4 V and on the pending list.
+       SW widened to 0.98 um with its dummy (note 45). Extracted, signoff run of commit
+       4bde8f9: 0.484 % tt, 0.030 % ss_cold, 0.352 % ff_hot, 0.448 % ss_hot_lv, 0.083 %
+       ff_hot_lv. Missed at tt and ss_hot_lv and on the pending list.
      - settling rows of both configurations at five corners
    * - D4
      - The DC sink loops had 55.25 degrees at ss_cold and 52.95 degrees at ss, -40 C,
@@ -209,8 +210,8 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - The code is taken at 500 ns and VALID stays low over the one conversion that mixes the
        two codes (design note 28, four timings simulated). The gain-change bench reads the
        worst conversion against the old or new settled output.
-     - project row gain_change at five corners; on the pending list while the change from 0
-       to 18 dB misses
+     - project row gain_change at five corners; on the pending list while it misses (4.68 %
+       at ss_hot_lv, whole run of commit 4bde8f9)
    * - D6
      - Output offset -1.86, -1.43, -0.86, -0.06 mV at 0, 6, 12, 18 dB (tt, no mismatch).
      - risks offset at low gain
@@ -226,8 +227,8 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - Overload recovery was not characterised.
      - minor
      - Recorded: after four conversions at three times full scale at 18 dB the output is
-       within 0.4 % of full scale after 3 conversions at tt, 4 at ss_cold and 9 at ss_hot_lv
-       (extracted hdc).
+       within 0.4 % of full scale after 2 conversions at tt, 3 at ss_cold and 9 at ss_hot_lv
+       (extracted hdc, commit 4bde8f9).
      - ``make overload``
    * - D8
      - The review table said that people reviewed the plan.
@@ -237,8 +238,8 @@ Figures are from the schematic unless marked extracted, and each names its bench
    * - R11
      - Clock-stop behaviour had no transistor run.
      - minor
-     - Recorded: with CLK stopped 800 ns into a period, VOUT droops 9.9 mV at ff_hot and
-       6.0 mV at ff_hot_lv over 10 us (extracted hdc), and VALID stays high.
+     - Recorded: with CLK stopped 800 ns into a period, VOUT droops 14.3 mV at ff_hot and
+       8.9 mV at ff_hot_lv over 10 us (extracted hdc, commit 4bde8f9), and VALID stays high.
      - ``make clockstop``; the logic bench's clock-stop checks come with that bench
    * - R6
      - Crossings of the ranges were never run.
@@ -247,4 +248,5 @@ Figures are from the schematic unless marked extracted, and each names its bench
        switch's overdrive at the five corners and four crossings. The switches keep only
        0.09 to 0.13 V of VGS - VTH at ss_cold against the specification's 0.3 V (design note
        29); that item is on the pending list.
-     - ``make crossings`` and its record
+     - ``make crossings`` and its record, which predates the cell changes of design notes 43
+       to 53 and is on the pending list until it is run again

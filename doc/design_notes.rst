@@ -877,3 +877,24 @@ No single change accounts for the loss, and each of the three costs 1 to 3 dB on
 others, so the error that note 47 found at S1 sits close to the limit and moves with any load on
 S2 and with A1's loop. SW2 at 0.6/0.4 um would also take the gain step at ff_hot_lv, gain code 3,
 to 0.53 dB, past its 0.5 dB limit. The cells stay as merged and the THD row stays open.
+
+55. Margins and gain change after the merge
+===========================================
+
+The whole run of commit 4bde8f9, with the three changes of note 54 together, read 55.3 degrees as
+the lowest op-amp margin (ss_hot_lv, gain code 2), against 62.6 and 63.1 degrees with the gain
+changes or the THD changes alone and 64.4 degrees before either. The gain-change row read 4.68 %
+at ss_hot_lv and 1.25 % at ff_hot_lv, against 1.57 and 2.46 % before. The settling row moved from
+0.33 to 0.484 % at tt and from 2.65 to 0.448 % at ss_hot_lv (extracted). None of these shifts has
+been traced to one of the changes; the row is met but with little margin, and the other two stay
+on the pending list.
+
+56. Mismatch records lost their first corner
+============================================
+
+The first run of ``make offset-gain`` gave both corners the same run folder, and signoff empties
+its folder at each start, so the samples of tt were gone before their mean could be read, while
+the printed summary gives only the range and sigma. Each corner now has a folder of its own, and
+scripts/sample_stats.py prints the mean, sigma and |mean| + 3 sigma of every figure. The gaindc
+bench prints its figures in its run log and once for each gain code, so the script reads run.log
+where there is no post.log and keeps each repeated print as a figure of its own.

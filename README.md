@@ -25,7 +25,9 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 The chain carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
 bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
-4bde8f9 on a clean clone (1985 s), whose cells are those of this landing. Rows that miss stand on
+4bde8f9 on a clean clone (1985 s), whose cells are those of this landing. `.ci/run` of commit
+607810a, with the same cells, on a clean clone with an empty HOME took 19 min 46 s and gave the
+same figures. Rows that miss stand on
 the pending list with their figures, so `signoff run` ends in SIGNOFF OPEN; the model, the logic
 benches and the flow are not built yet.
 

@@ -34,10 +34,16 @@ xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * switches, all at VX when closed
 * ================================================================
 
-* SW1: short, because its resistance with A2's input and, through SW2,
-* CAZ is a pole in the auto-zero loop; narrow, because its charge on CAZ
-* is the residual offset
-xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* SW1 and its dummy. A2's auto-zero starts with O at the held value,
+* and X follows O through SW1 while CAZ's far plate sits behind SW2, so
+* R_SW1 (C_X + CAZ) sets how much of the held value is still on X at
+* 125 ns. At 0.6/0.15 about 1 % of a full-scale hold stayed on CAZ at
+* ss_hot_lv and the next conversion carried it. At 2.4/0.15 the charge
+* it leaves on X as it opens is the offset, so the shorted dummy on X
+* takes it back once SW1 is off; 0.84 left the output offset at tt, 18 dB
+* within 0.1 mV of zero (1.2 overcorrected to 1.6 mV).
+xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SW2 sets how much of the held value's kick on P, through CAZ when SW1
 * closes, stays on CAZ as a gain error: 2 % of the held swing with
@@ -63,6 +69,10 @@ xswd  N    PSB  N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * VALID. The inverter's delay orders the dummy's edge after SW's.
 xinvp PSB  PS   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinvn PSB  PS   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PAZ1B from PAZ1 for SW1's dummy, the same inverter
+xinv1p PAZ1B PAZ1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv1n PAZ1B PAZ1 VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ================================================================
 * SM units

@@ -25,7 +25,8 @@ SIZES = {
     "tail":    (4.0,     1.0,    5,      1),    # xpt1 to xpt5, copies of xpb
     "rz":      (0.35,    8.0,    1,      1),    # xrz
     "cc":      (28.0,    28.0,   1,      1),    # xcc
-    "sw1":     (0.6,     0.15,   1,      1),
+    "sw1":     (2.4,     0.15,   1,      1),
+    "sw1d":    (0.84,    0.15,   1,      1),
     "sw2":     (0.9,     0.4,    1,      1),
     "swn":     (1.0,     0.15,   1,      1),
     "sw":      (0.98,    0.15,   1,      1),
@@ -401,27 +402,33 @@ def nmos_block(x, y):
 # Switches
 # ==================================================================
 def switch_block(x, y):
-    # SW1 has a dummy on its O side only: one on X would add junction
-    # leakage to the node that holds the offset for a whole period.
+    # SW1 has a row dummy on its O side only, and its charge dummy on X has
+    # none: more diffusion on X adds junction leakage to the node that
+    # holds the offset for a whole period.
     # Phase lines leave to the left and down, the other nets to the right and
     # up, so no phase bus passes a strap of X, P or N. The rows are stacked so
     # that no bus of a moving net crosses a held node's strap.
-    # PSB, the inverse of PS for SW's dummy, is made in the block by an
-    # inverter whose pMOS sits lowest in an n-well of its own.
-    left = ["VSS2", "PSB"] + PHASES[::-1] + ["VSS3"]
+    # PSB and PAZ1B, the inverses of PS and PAZ1 for the charge dummies, are
+    # made in the block by inverters whose pMOS sit lowest in one n-well.
+    left = ["VSS2", "PSB", "PAZ1B"] + PHASES[::-1] + ["VSS3"]
     block = Block(x + 1.6 + STRAP * (len(left) - 1), y, "n")
     block.tap("p")
     w, l, _, _ = SIZES["invp"]
-    block.row(w, l, ["PSB", "VDD"], ["PS"], {"PS": "top"}, ["PSB", "VDD"], (False, False), "bottom", "p")
+    for phase in ("PS", "PAZ1"):
+        inverse = "PSB" if phase == "PS" else "PAZ1B"
+        block.row(w, l, [inverse, "VDD"], [phase], {phase: "top"}, [inverse, "VDD"], (False, False), "bottom", "p")
     block.tap()
     w, l, _, _ = SIZES["invn"]
-    block.row(w, l, ["PSB", "VSS"], ["PS"], {"PS": "top"}, ["PSB", "VSS"], (False, False), "bottom")
-    block.tap()
+    for phase in ("PS", "PAZ1"):
+        inverse = "PSB" if phase == "PS" else "PAZ1B"
+        block.row(w, l, [inverse, "VSS"], [phase], {phase: "top"}, [inverse, "VSS"], (False, False), "bottom")
+        block.tap()
     for name, drain, gate, source, dummies, down in (("sw", "IN", "PS", "N", (True, True), ["N", "IN"]),
                                                      ("swd", "N", "PSB", "N", (True, True), ["N"]),
                                                      ("swn", "P", "PAZN", "N", (True, True), ["P", "N"]),
                                                      ("sw2", "VX", "PAZ2", "P", (True, True), ["VX", "P"]),
-                                                     ("sw1", "O", "PAZ1", "X", (True, False), ["X", "O"])):
+                                                     ("sw1", "O", "PAZ1", "X", (True, False), ["X", "O"]),
+                                                     ("sw1d", "X", "PAZ1B", "X", (False, False), ["X"])):
         w, l, _, _ = SIZES[name]
         block.row(w, l, [drain, source], [gate], {gate: "top"}, down, dummies, "bottom")
         block.tap()

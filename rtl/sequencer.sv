@@ -32,7 +32,8 @@ module sequencer (
   assign code_en = {gain == 2'd0, gain <= 2'd1, gain <= 2'd2};
 
   // rising-edge bank: edges at 0, 125, 500, 750, 875 ns
-  logic       paz1, paz2, ps_rise_half, pvazn, valid, skip;
+  logic       paz1, paz2, ps_rise_half, pvazn, valid;
+  logic [1:0] blank;
   logic [3:1] en;
   always_ff @(posedge clk or negedge run)
     if (!run) begin
@@ -42,7 +43,7 @@ module sequencer (
       ps_rise_half <= 1'b0;
       pvazn        <= 1'b0;
       valid        <= 1'b0;
-      skip         <= 1'b0;
+      blank        <= 2'd0;
       en           <= 3'b111;
     end else begin
       phase        <= next_phase;
@@ -50,15 +51,20 @@ module sequencer (
       paz2         <= (next_phase == 3'd0);
       ps_rise_half <= (next_phase >= 3'd1) && (next_phase <= 3'd3);
       pvazn        <= (next_phase != 3'd4) && (next_phase != 3'd5);
-      valid        <= (next_phase == 3'd6) && !skip;
+      valid        <= (next_phase == 3'd6) && (blank == 2'd0);
 
       // The code is taken at 500 ns, as the sample ends, so that A1's
       // auto-zero that follows serves the new code. A1's normal path then
       // closes at 750 ns with the new current, inside VALID of the old
-      // conversion, so VALID stays low for that one conversion.
+      // conversion, and the first conversion with the new code still
+      // carries part of the change (1.6 % of full scale at ss, 125 C,
+      // 1.4 V), so VALID stays low for both.
       if (next_phase == 3'd4) begin
-        en   <= code_en;
-        skip <= (code_en != en);
+        en <= code_en;
+        if (code_en != en)
+          blank <= 2'd2;
+        else if (blank != 2'd0)
+          blank <= blank - 2'd1;
       end
     end
 

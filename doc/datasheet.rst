@@ -67,9 +67,10 @@ With CLK stopped every output freezes, and VALID has meaning only while the cloc
 G[1:0] is taken at 500 ns, as the sample window closes, and the divider's enables change there,
 so A1's auto-zero that follows serves the new code and the next sample uses it. A1's normal path
 then closes at 750 ns with the new current while VOUT still shows the sample taken with the old
-code, so VALID stays low for that one conversion. Every conversion that VALID marks therefore
-belongs wholly to one code, and the first one with a new code comes one period after the code
-is taken.
+code. The first sample with the new code still carries part of the change (1.6 % of full scale
+at ss_hot_lv), so VALID stays low for both conversions. Every conversion that VALID marks
+therefore belongs wholly to one code and has settled on it, and the first marked one with a new
+code comes two periods after the code is taken.
 
 VCM sources about 14 uA into the stage's own replica resistors and may carry up to 2 pF of
 external capacitance. Its buffer's phase margin is shown at no external load and at 2 pF, and the
@@ -138,7 +139,7 @@ Overload, 18 dB, 3 x full scale     2 (tt), 3 (ss_cold), 9 (ss_hot_lv)          
 for 4 us                            conversions to within 0.4 % of full scale
 Clock stopped 800 ns into a period  VOUT droop over 10 us: 14.3 mV (ff_hot),    make clockstop
                                     8.9 mV (ff_hot_lv); VALID stays high
-Gain change                         VALID low for one conversion; see row       signoff run
+Gain change                         VALID low for two conversions; see row      signoff run
                                     gain_change
 ==================================  ==========================================  ===============
 

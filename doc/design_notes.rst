@@ -898,3 +898,69 @@ the printed summary gives only the range and sigma. Each corner now has a folder
 scripts/sample_stats.py prints the mean, sigma and |mean| + 3 sigma of every figure. The gaindc
 bench prints its figures in its run log and once for each gain code, so the script reads run.log
 where there is no post.log and keeps each repeated print as a figure of its own.
+
+57. Held value carried through A2's auto-zero
+=============================================
+
+In the whole run of commit 4bde8f9 the first marked conversion after a change from 0 to 18 dB
+was 9.4 mV short of the settled output at ss_hot_lv (4.68 % of full scale). A copy of the
+gain-change deck that saves the inner nodes (extracted hdc, ss_hot_lv) traced most of it to hdc.
+At the end of every sample with the code held at 18 dB, N sat 2.0 mV above VX and CAZ held
+-1.7 mV, while in the first sample with the new code N sat at -0.1 mV and CAZ held +0.3 mV.
+A2's auto-zero starts with O at the held value (about 190 mV above VX there). X follows O through
+SW1, overshot to 57 mV and kicked P through CAZ to 35 mV, and 125 ns later X was still 1.4 mV from
+its final value. What stays on CAZ is about 1 % of the last held value, and the SM units' slope at
+1.4 V turns 2 mV at N into about 15 mV at O. Each sample therefore carried part of the one before.
+
+Copies of the extraction with one device edited gave the figures below for the gain-change deck
+at ss_hot_lv (worst first conversion, % of full scale).
+
+=============================================  ========
+hdc as edited                                  Figure
+=============================================  ========
+as drawn (SW1 0.6/0.15 um, SW2 0.9/0.4 um)     4.68 %
+SW2 at 1.8/0.4 um or 0.9/0.15 um               about 10 %
+SW1 at 1.2/0.15 um                             2.04 %
+SW1 at 2.4/0.15 um, dummy 1.2/0.15 um on X     1.52 %
+=============================================  ========
+
+A longer auto-zero of A1 (562.5 to 750 ns, normal path at 812.5 ns) left the first conversion
+within 0.4 mV of the drawn cell's, so A1's window was not the cause. SW1's charge on X as it opens
+is the residual offset (note 52), so a shorted dummy on X, driven by an inverter of PAZ1 in the
+cell, takes it back. The output offset at tt and 18 dB without mismatch (outoffset deck, edited
+extraction) read 0.40 mV before and 1.61, -0.09 and 3.33 mV with dummies of 1.2, 0.8 and 1.6 um,
+so the dummy is 0.84/0.15 um. With the 1.2 um dummy the THD at ss_hot_lv and 18 dB read -42.3 dB
+against -39.3 dB, and the loop-gain deck at ss_hot_lv, gain code 2 (schematic) read 57.2 degrees
+for A2 in sample and 79.3 for A2 in auto-zero, against 55.3 and 62.3. SW1 is now 2.4/0.15 um
+with the 0.84/0.15 um dummy, drawn.
+
+58. Settling at ff_hot with the dummy on X
+==========================================
+
+With the cell of note 57 drawn, signoff run of signoff/hdc.toml read the settling row at 0.473,
+0.016, 0.690, 0.373 and 0.157 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (extracted),
+against 0.484, 0.030, 0.352, 0.448 and 0.083 % before. Copies of the ff_hot run read 0.341 %
+with the dummy taken out of the extraction, and 0.342 % with SW1 also back at 0.6 um, so the
+dummy alone moved ff_hot. The bench's reference run holds A2's auto-zero idle for 2.3 us after
+each step, and X then drifts with the junction leakage of its diffusion. The dummy's drawn
+diffusion, as extracted, leaks 84 pA at ff, 125 C with 0.68 V on it (operating point of the
+device alone), and the reference crept by 0.5 mV over the long window against 0.2 mV without
+the dummy. In normal periods X is restored every 1 us, and the windows after the first stayed
+within 0.03 mV of each other in all three netlists. In each of them the first window after the
+rising step read 0.5 mV above the later windows (0.6 % of the 84 mV step of V). That memory of
+the chain is left as found; the row stays open.
+
+59. First conversion with a new code
+====================================
+
+With the cell of note 57 the gain-change bench (signoff sim, commit f618f33 cells with VALID low
+for one conversion) read 1.62 % at ss_hot_lv and 0.29 % at tt. At ss_hot_lv the first
+conversion after the change from 0 to 18 dB was 3.2 mV short of the settled output and the second
+0.7 mV short; after the change from 18 to 6 dB they were 1.0 and 0.2 mV off. What is left comes
+from the v-to-i converter. In the copy of note 57, V1 at the end of the first sample with the new
+code was 2.4 mV (1.8 %) short of its later value and S1 sat 0.3 mV off, because CAZ1 held 0.15 mV
+less than after the auto-zeros that followed. That auto-zero runs 60 ns after seven divider units
+turn off and pull S1 down by 68 mV, and the longer A1 window of note 57 did not change it. The
+sequencer now keeps VALID low over the first conversion with the new code as well, so the first
+marked conversion after a change is the second one with the new code, two periods after the code
+is taken. The whole run's figures for the row are in the pending list or the characteristics.

@@ -67,7 +67,7 @@ The pins of the stage with its sequencer are listed below.
 | CLK | input | 8 MHz, both edges used |
 | RST_N | input | low holds the auto-zeroed op-amps in auto-zero |
 | G[1:0] | input | gain code 0 to 3 (0, 6, 12, 18 dB), taken at 500 ns of a period |
-| VALID | output | the ADC samples VOUT on its falling edge; low for the one conversion after a gain change |
+| VALID | output | the ADC samples VOUT on its falling edge; low for the two conversions after a gain change |
 
 ## Use
 

@@ -46,12 +46,13 @@ xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696
 xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SW2 sets how much of the held value's kick on P, through CAZ when SW1
-* closes, stays on CAZ as a gain error: 2 % of the held swing with
-* 0.6/0.4 at ff, 125 C, 1.4 V, where P recovered with about 50 ns in the
-* 125 ns window. A wider SW2 ties CAZ to X through SW1 inside A2's
-* auto-zero crossover (2.4/0.4 left 48 deg at ss, 125 C, 1.4 V), and at
-* 1.2/0.4 one mismatch sample at ss, -40 C never settled its offset.
-xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.9  l=0.4  ad=0.261 as=0.261 pd=2.38 ps=2.38
+* closes, stays on CAZ as a gain error. With SW1 at 2.4 um it is the
+* slower of the two: at 0.9/0.4 the first window after a full-scale step
+* at ss_hot_lv read 2.7 mV above the later ones, at 0.9/0.15 1.1 mV.
+* The short device also leaves a third of the charge on P. A wide SW2
+* with a narrow SW1 ties CAZ to X inside A2's auto-zero crossover
+* (2.4/0.4 with SW1 at 0.6 left 48 deg at ss, 125 C, 1.4 V).
+xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * SWn: in the sample loop only, charge irrelevant
 xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58

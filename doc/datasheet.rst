@@ -107,7 +107,7 @@ hardly changes with the gain, so it comes after the divider, chiefly from A3, wh
 auto-zeroed. Referred to the input it is 21.5 mV / 8 = 2.7 mV at 18 dB.
 
 =========  =================  =================  ====================
-Gain code  tt mean, sigma     ss_cold mean,      |mean| + 3 sigma,
+Gain code  tt mean, sigma     ss_cold mean,      \|mean\| + 3 sigma,
                               sigma              worst corner
 =========  =================  =================  ====================
 0 (0 dB)   +0.57, 5.92 mV     +0.99, 5.87 mV     18.6 mV
@@ -119,9 +119,9 @@ Gain code  tt mean, sigma     ss_cold mean,      |mean| + 3 sigma,
 Without mismatch the output offset is -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
 there by A3's own offset (design notes 45 and 46).
 
-The v-to-i converter's own input offset, |mean| + 3 sigma of 30 samples, is 1.39 mV at tt and
+The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.39 mV at tt and
 1.59 mV at ss_cold (``make vtoi-mismatch``, commit 4bde8f9, hdc extracted). Each gain's error against
-2^code, |mean| + 3 sigma of 30 samples with a DC input, is 0.21 to 0.26 dB at tt and 0.28 to
+2^code, \|mean\| + 3 sigma of 30 samples with a DC input, is 0.21 to 0.26 dB at tt and 0.28 to
 0.33 dB at ss_hot_lv (``make gain-mismatch``, commit 4bde8f9, hdc extracted).
 
 6. Modes

@@ -895,7 +895,7 @@ on the pending list.
 The first run of ``make offset-gain`` gave both corners the same run folder, and signoff empties
 its folder at each start, so the samples of tt were gone before their mean could be read, while
 the printed summary gives only the range and sigma. Each corner now has a folder of its own, and
-scripts/sample_stats.py prints the mean, sigma and |mean| + 3 sigma of every figure. The gaindc
+scripts/sample_stats.py prints the mean, sigma and \|mean\| + 3 sigma of every figure. The gaindc
 bench prints its figures in its run log and once for each gain code, so the script reads run.log
 where there is no post.log and keeps each repeated print as a figure of its own.
 
@@ -964,3 +964,46 @@ turn off and pull S1 down by 68 mV, and the longer A1 window of note 57 did not 
 sequencer now keeps VALID low over the first conversion with the new code as well, so the first
 marked conversion after a change is the second one with the new code, two periods after the code
 is taken. The whole run's figures for the row are in the pending list or the characteristics.
+
+60. SW2 after the wider SW1
+===========================
+
+The whole run of commit f618f33 read the gain-change row at 0.527 % (ff_hot_lv) and 0.371 %
+(ss_hot_lv), the settling row at 0.690 % (ff_hot) and THD at -41.8 dB (ss_hot_lv, 18 dB). In the
+settling deck at ss_hot_lv the first window after the rising step still read 2.7 mV above the
+windows that followed it, so part of the held value still stayed on CAZ. Three copies of that run
+were made to find where:
+
+* enables taken at 750 ns instead of 500 ns, with VALID low over the conversion in which the code
+  changes and the next one: gain change 0.621 % at ff_hot_lv and 0.454 % at ss_hot_lv, so the
+  code stays taken at 500 ns;
+* S1 held at a copy of VX through an ideal switch during A1's auto-zero, so that A1 carries no
+  input current there (diagnosis only): the first window still read 2.7 mV high, so A1 was not
+  the cause;
+* SW2 widened or shortened in the extraction: the first window read 1.46 mV high with
+  1.8/0.4 um and 1.14 mV with 0.9/0.15 um.
+
+With SW1 at 2.4 um, SW2 is the slower path. P is kicked through CAZ when SW1 closes and must
+return to VX through SW2 within the 125 ns window. The 0.9/0.15 um device has 2.7 times the
+conductance per unit of gate area and a third of the channel charge of the 0.9/0.4 um one. Copies
+of the whole run's decks with that SW2 read, against the drawn 0.9/0.4 um cell:
+
+==========================================================  ===============  ===============
+Figure                                                      SW2 0.9/0.4 um   SW2 0.9/0.15 um
+==========================================================  ===============  ===============
+gain change, ss_hot_lv                                      0.371 %          0.272 %
+gain change, ff_hot_lv                                      0.527 %          0.196 %
+THD, ss_hot_lv, 18 dB                                       -41.8 dB         -42.2 dB
+output offset, tt, 18 dB, no mismatch                       0.245 mV         0.171 mV
+settling, tt and ff_hot                                     0.473, 0.690 %   0.464, 0.677 %
+lowest margin, ss_hot_lv, 12 dB (A2 in sample, schematic)   56.7 deg         56.9 deg
+A2 in auto-zero at ss_hot_lv, 12 dB (schematic)             79.3 deg         74.7 deg
+==========================================================  ===============  ===============
+
+SW2 is now 0.9/0.15 um, drawn. Its overdrive at ss_cold is that of the other 0.15 um switches,
+which the switch-overdrive item on the pending list covers. Drawn and extracted, signoff run of
+signoff/hdc.toml read the settling row at 0.464, 0.035, 0.684, 0.394 and 0.188 % at tt, ss_cold,
+ff_hot, ss_hot_lv and ff_hot_lv. In that run at tt, V rose by 0.30 mV over the last 200 ns of the
+first window after the step, then read 0.31 mV lower at the end of every later window, and the
+reference run, without A2's auto-zero, went on rising to 0.24 mV above the first window. The
+tail inside the window and what CAZ still carries both remain, and the row stays open.

@@ -119,15 +119,15 @@ Gain code  tt mean, sigma     ss_cold mean,      \|mean\| + 3 sigma,
 Without mismatch the output offset is -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
 there by A3's own offset (design notes 45 and 46).
 
-The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.39 mV at tt and
-1.59 mV at ss_cold (``make vtoi-mismatch``, commit 4bde8f9, hdc extracted). Each gain's error against
-2^code, \|mean\| + 3 sigma of 30 samples with a DC input, is 0.21 to 0.26 dB at tt and 0.28 to
-0.33 dB at ss_hot_lv (``make gain-mismatch``, commit 4bde8f9, hdc extracted).
+The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.40 mV at tt and
+1.60 mV at ss_cold (``make vtoi-mismatch``, commit 5f943d0, hdc extracted). Each gain's error against
+2^code, \|mean\| + 3 sigma of 30 samples with a DC input, is 0.23 to 0.29 dB at tt and 0.10 to
+0.17 dB at ss_hot_lv (``make gain-mismatch``, commit 5f943d0, hdc extracted).
 
 6. Modes
 ========
 
-The figures of this section are recorded by the make targets named at commit 4bde8f9, with the
+The figures of this section are recorded by the make targets named at commit 5f943d0, with the
 half-delay cell extracted and every other block a schematic. They are not sign-off rows.
 
 The recovery and hold figures are listed below.
@@ -137,8 +137,8 @@ Mode                                Figure                                      
 ==================================  ==========================================  ===============
 Overload, 18 dB, 3 x full scale     2 (tt), 3 (ss_cold), 9 (ss_hot_lv)          make overload
 for 4 us                            conversions to within 0.4 % of full scale
-Clock stopped 800 ns into a period  VOUT droop over 10 us: 14.3 mV (ff_hot),    make clockstop
-                                    8.9 mV (ff_hot_lv); VALID stays high
+Clock stopped 800 ns into a period  VOUT droop over 10 us: 20.9 mV (ff_hot),    make clockstop
+                                    13.3 mV (ff_hot_lv); VALID stays high
 Gain change                         VALID low for two conversions; see row      signoff run
                                     gain_change
 ==================================  ==========================================  ===============

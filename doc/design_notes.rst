@@ -948,7 +948,10 @@ device alone), and the reference crept by 0.5 mV over the long window against 0.
 the dummy. In normal periods X is restored every 1 us, and the windows after the first stayed
 within 0.03 mV of each other in all three netlists. In each of them the first window after the
 rising step read 0.5 mV above the later windows (0.6 % of the 84 mV step of V). That memory of
-the chain is left as found; the row stays open.
+the chain is left as found; the row stays open. With the clock stopped 800 ns into a period, VOUT drooped by
+20.9 mV at ff_hot and 13.3 mV at ff_hot_lv over 10 us (``make clockstop`` at commit 5f943d0),
+against 14.3 and 8.9 mV with the cell of commit 4bde8f9, which is the same leakage acting for
+longer.
 
 59. First conversion with a new code
 ====================================

@@ -186,16 +186,20 @@ Figures are from the schematic unless marked extracted, and each names its bench
        0.42 V of drain, and the replica sits within 0.02 mV of VX (headroom bench,
        schematic). The function error there was then 7.9 to 10.0 %, set by A2's auto-zero memory
        and by the op-amps' first-stage gain; with SW2 at 0.9/0.4 um and an lvt mirror load
-       (design notes 50 to 53) it is 4.98 % at worst (whole run of commit 4bde8f9, extracted hdc).
+       (design notes 50 to 53) it was 4.98 % at worst (whole run of commit 4bde8f9, extracted hdc),
+       and 4.03 % after the hdc changes of notes 57 and 60 (whole run of commit 3fad8b3).
      - function and startup rows at five corners; ``make crossings``
    * - D3
      - hdc settling 4.75 % at ss_hot_lv, 1.3 to 2.6 % at 125 C and 1.4 V.
      - blocks settling
      - hdc units 1.1/16 um, Ch 0.53 pF, SW1 and SW2 resized, nulling resistor 9 kohm (design
        notes 22 to 27); held nodes drawn apart from O and the phase lines (notes 30 to 35).
-       SW widened to 0.98 um with its dummy (note 45). Extracted, signoff run of commit
-       4bde8f9: 0.484 % tt, 0.030 % ss_cold, 0.352 % ff_hot, 0.448 % ss_hot_lv, 0.083 %
-       ff_hot_lv. Missed at tt and ss_hot_lv and on the pending list.
+       SW widened to 0.98 um with its dummy (note 45). SW1 at 2.4/0.15 um with a charge dummy on
+       X and SW2 at 0.9/0.15 um, so that A2's auto-zero no longer carries the held value (notes
+       57 and 60). Extracted, signoff run of signoff/hdc.toml at commit 3fad8b3: 0.464 % tt,
+       0.035 % ss_cold, 0.684 % ff_hot, 0.394 % ss_hot_lv, 0.188 % ff_hot_lv. Missed at tt and
+       ff_hot and on the pending list; note 58 traces the rise at ff_hot to the dummy's junction
+       leakage during the testbench's long reference window.
      - settling rows of both configurations at five corners
    * - D4
      - The DC sink loops had 55.25 degrees at ss_cold and 52.95 degrees at ss, -40 C,
@@ -207,11 +211,14 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - A gain change inside A2's auto-zero spoiled the first conversion with the new code by
        1.6 to 1.8 % of full scale.
      - risks function at the system level
-     - The code is taken at 500 ns and VALID stays low over the one conversion that mixes the
-       two codes (design note 28, four timings simulated). The gain-change bench reads the
-       worst conversion against the old or new settled output.
-     - project row gain_change at five corners; on the pending list while it misses (4.68 %
-       at ss_hot_lv, whole run of commit 4bde8f9)
+     - The code is taken at 500 ns (design note 28, four timings simulated, and note 60, a fifth).
+       After the hdc change of note 57 the first conversion with the new code was still
+       1.6 % off at ss_hot_lv, set by A1's auto-zero right after the divider switches, so VALID
+       stays low over the conversion that mixes the two codes and over the next one (note 59).
+       The gain-change bench reads the worst marked conversion against the old or new settled
+       output: 0.271 % at ss_hot_lv, 0.06 to 0.17 % at the other corners (signoff sim of commit
+       5f943d0, extracted hdc).
+     - project row gain_change at five corners
    * - D6
      - Output offset -1.86, -1.43, -0.86, -0.06 mV at 0, 6, 12, 18 dB (tt, no mismatch).
      - risks offset at low gain
@@ -228,7 +235,7 @@ Figures are from the schematic unless marked extracted, and each names its bench
      - minor
      - Recorded: after four conversions at three times full scale at 18 dB the output is
        within 0.4 % of full scale after 2 conversions at tt, 3 at ss_cold and 9 at ss_hot_lv
-       (extracted hdc, commit 4bde8f9).
+       (extracted hdc, commit 5f943d0).
      - ``make overload``
    * - D8
      - The review table said that people reviewed the plan.
@@ -238,15 +245,16 @@ Figures are from the schematic unless marked extracted, and each names its bench
    * - R11
      - Clock-stop behaviour had no transistor run.
      - minor
-     - Recorded: with CLK stopped 800 ns into a period, VOUT droops 14.3 mV at ff_hot and
-       8.9 mV at ff_hot_lv over 10 us (extracted hdc, commit 4bde8f9), and VALID stays high.
+     - Recorded: with CLK stopped 800 ns into a period, VOUT droops 20.9 mV at ff_hot and
+       13.3 mV at ff_hot_lv over 10 us (extracted hdc, commit 5f943d0; design note 58), and VALID
+       stays high.
      - ``make clockstop``; the logic bench's clock-stop checks come with that bench
    * - R6
      - Crossings of the ranges were never run.
      - risks every row
      - ``make crossings`` prints each pair's drain room, the lowest V, V1 and VOUT and each
        switch's overdrive at the five corners and four crossings. The switches keep only
-       0.09 to 0.13 V of VGS - VTH at ss_cold against the specification's 0.3 V (design note
-       29); that item is on the pending list.
-     - ``make crossings`` and its record, which predates the cell changes of design notes 43
-       to 53 and is on the pending list until it is run again
+       0.13 V of VGS - VTH at ss_cold against the specification's 0.3 V (design note
+       29); that item is on the pending list. The settling row misses at the four crossings
+       (0.46 to 1.00 %), as at tt and ff_hot, and its pending row says so.
+     - ``make crossings`` and its record of commit 5f943d0

@@ -91,6 +91,7 @@ that write their results, misses included, to doc/records/:
 | `make clockstop` | VOUT droop over 10 us with CLK stopped inside VALID |
 | `make offset-gain` | output offset at each gain code, 30 mismatch samples |
 | `make gain-mismatch` | gain of each code against 2^code, 30 mismatch samples |
+| `make vtoi-mismatch` | input offset of the v-to-i converter alone, 30 mismatch samples |
 | `make offset-rs` | input offset with Rs = 1 kohm and Rs = 0 |
 
 ## Drawn cell

@@ -68,7 +68,8 @@ G[1:0] is taken at 500 ns, as the sample window closes, and the divider's enable
 so A1's auto-zero that follows serves the new code and the next sample uses it. A1's normal path
 then closes at 750 ns with the new current while VOUT still shows the sample taken with the old
 code. The first sample with the new code still carries part of the change (1.6 % of full scale
-at ss_hot_lv), so VALID stays low for both conversions. Every conversion that VALID marks
+at ss_hot_lv, schematic with extracted hdc, design note 59), so VALID stays low for both
+conversions. Every conversion that VALID marks
 therefore belongs wholly to one code and has settled on it, and the first marked one with a new
 code comes two periods after the code is taken.
 
@@ -90,9 +91,9 @@ drawn; in those runs hdc is its extraction.
 
 .. include:: characteristics.rst
 
-The rows missed in that run are THD at ss_hot_lv (-39.3 dB at 18 dB, -43.1 to -44.5 dB at the
-other gains), settling at tt (0.484 %) and ss_hot_lv (0.448 %), and the project's gain-change
-row (4.68 % at ss_hot_lv). They stand on the pending list with their design notes.
+The rows missed in that run are THD at ss_hot_lv and 18 dB (-41.7 dB, with -47.8 to -52.8 dB at
+the other gains there) and settling at ff_hot (0.684 %) and tt (0.464 %). They stand on the
+pending list with their design notes.
 
 The noise row, when run, is an estimate from a .noise analysis of the stage frozen in its sample
 state. It omits sampled and aliased noise, and it keeps the flicker noise of A1 and A2 that their

@@ -25,31 +25,30 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 The chain carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
 bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
-4bde8f9 on a clean clone (1985 s), whose cells are those of this landing. `.ci/run` of commit
-607810a, with the same cells, on a clean clone with an empty HOME took 19 min 46 s and gave the
-same figures. Rows that miss stand on
-the pending list with their figures, so `signoff run` ends in SIGNOFF OPEN; the model, the logic
-benches and the flow are not built yet.
+85d8560 in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
+configurations included, took 23 min 20 s. Rows that miss stand on the pending list with their
+figures, so `signoff run` ends in SIGNOFF OPEN; the model, the logic benches and the flow are not
+built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| whole chain does its job at typical | at most 10 % | 3.62 % | tt, 18 dB | met |
-| whole chain does its job at every corner | at most 10 % | 4.98 % | ff_hot_lv, 18 dB | met |
-| input offset at 18 dB, \|mean\|+3 sigma of 30 samples | at most 3 mV | 2.70 mV | tt | met |
-| each gain step within 0.5 dB | at most 0.5 dB | 0.34 dB | ff_hot_lv, 18 dB | met |
-| THD at 400 mVpp out, each gain | at most -45 dB | -39.3 dB | ss_hot_lv, 18 dB | missed |
-| hdc settling in one half period, extracted | at most 0.4 % | 0.484 % | tt (0.448 % ss_hot_lv) | missed |
+| whole chain does its job at typical | at most 10 % | 3.48 % | tt, 18 dB | met |
+| whole chain does its job at every corner | at most 10 % | 4.03 % | ff_hot_lv, 18 dB | met |
+| input offset at 18 dB, \|mean\|+3 sigma of 30 samples | at most 3 mV | 2.15 mV | tt | met |
+| each gain step within 0.5 dB | at most 0.5 dB | 0.31 dB | ff_hot_lv, 18 dB | met |
+| THD at 400 mVpp out, each gain | at most -45 dB | -41.7 dB | ss_hot_lv, 18 dB | missed |
+| hdc settling in one half period, extracted | at most 0.4 % | 0.684 % | ff_hot (0.464 % tt) | missed |
 | supply current at tt | at most 400 uA | 356.3 uA | tt | met |
 | power-up to valid output | at most 20 us | 13.25 us | ss_hot_lv | met |
-| conversion after a gain change (project row) | at most 0.4 % | 4.68 % | ss_hot_lv | missed |
-| phase margin, each instance, each gain | at least 55 deg | 55.3 deg | ss_hot_lv, 12 dB | met |
+| conversion after a gain change (project row) | at most 0.4 % | 0.27 % | ss_hot_lv | met |
+| phase margin, each instance, each gain | at least 55 deg | 56.7 deg | ss_hot_lv, 12 dB | met |
 | phase margin at ss, -40 C, 1.95 V (project row) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
 
-The hot, low-supply corner ss_hot_lv sets the THD and gain-change misses; the changes that
-mended the chain gain at ff_hot_lv and the hold pedestal each cost THD there, undoing most of
-what a larger A1 auto-zero capacitor had gained
-(design note 54). The held output of that run at tt, 0 dB, with a 15.625 kHz tone (extracted
-hdc):
+THD misses only at ss_hot_lv and 18 dB; the other gains there read -47.8 to -52.8 dB, and every
+other corner -54.3 dB or better. The settling row misses at tt and ff_hot, where the first
+window after a step differs from the testbench's long reference window by what A2's auto-zero
+and the leakage at X leave (design notes 58 and 60). The held output of that run at tt, 0 dB,
+with a 15.625 kHz tone (extracted hdc):
 
 ![held output, tt](doc/img/held_output_tt.png)
 
@@ -107,10 +106,10 @@ signoff/hdc.toml checks the drawing with the kit's KLayout deck and Magic's full
 it to the schematic, extracts its capacitance and runs the settling row on the extraction at the
 five corners; the chain benches of signoff/baseband.toml simulate the same extraction.
 
-With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 4bde8f9 found no DRC
-violation and an LVS match, and its planted layout fault was caught. The settling error of the
-extracted cell is 0.484, 0.030, 0.352, 0.448 and 0.083 % at tt, ss_cold, ff_hot, ss_hot_lv and
-ff_hot_lv against 0.4 %, so the row is missed at tt and ss_hot_lv.
+With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 85d8560 in `.ci/run`
+found no DRC violation and an LVS match, and its planted layout fault was caught. The settling
+error of the extracted cell is 0.464, 0.035, 0.684, 0.394 and 0.188 % at tt, ss_cold, ff_hot,
+ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at tt and ff_hot.
 
 ![hdc layout](doc/img/hdc_layout.png)
 

@@ -103,22 +103,24 @@ auto-zero removes in operation, so it is not a measurement of the sampled stage.
 =======================
 
 The output offset by gain code is given below, as the mean and sigma of 30 mismatch samples
-(``make offset-gain``, commit 4bde8f9, hdc extracted, every other block a schematic). The spread
+(``make offset-gain``, commit 85d8560, hdc extracted, every other block a schematic). The spread
 hardly changes with the gain, so it comes after the divider, chiefly from A3, which is not
-auto-zeroed. Referred to the input it is 21.5 mV / 8 = 2.7 mV at 18 dB.
+auto-zeroed. Referred to the input it is 17.1 mV / 8 = 2.1 mV at 18 dB.
 
 =========  =================  =================  ====================
 Gain code  tt mean, sigma     ss_cold mean,      \|mean\| + 3 sigma,
                               sigma              worst corner
 =========  =================  =================  ====================
-0 (0 dB)   +0.57, 5.92 mV     +0.99, 5.87 mV     18.6 mV
-1 (6 dB)   +0.67, 5.96 mV     +0.93, 5.90 mV     18.6 mV
-2 (12 dB)  +0.84, 6.14 mV     +0.80, 6.09 mV     19.3 mV
-3 (18 dB)  +1.02, 6.82 mV     +0.52, 6.84 mV     21.5 mV
+0 (0 dB)   +0.63, 4.83 mV     +1.24, 4.80 mV     15.6 mV
+1 (6 dB)   +0.73, 4.78 mV     +1.17, 4.74 mV     15.4 mV
+2 (12 dB)  +0.91, 4.81 mV     +1.05, 4.77 mV     15.3 mV
+3 (18 dB)  +1.10, 5.32 mV     +0.77, 5.33 mV     17.1 mV
 =========  =================  =================  ====================
 
-Without mismatch the output offset is -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
-there by A3's own offset (design notes 45 and 46).
+Without mismatch the output offset was -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
+there by A3's own offset (design notes 45 and 46, commit 4bde8f9). After the hdc changes it read
++0.17 mV at tt and 18 dB, in a copy of the extraction with SW2 edited to its new size (design
+note 60).
 
 The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.40 mV at tt and
 1.60 mV at ss_cold (``make vtoi-mismatch``, commit 5f943d0, hdc extracted). Each gain's error against

@@ -40,8 +40,9 @@ xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 125 ns. At 0.6/0.15 about 1 % of a full-scale hold stayed on CAZ at
 * ss_hot_lv and the next conversion carried it. At 2.4/0.15 the charge
 * it leaves on X as it opens is the offset, so the shorted dummy on X
-* takes it back once SW1 is off; 0.84 left the output offset at tt, 18 dB
-* within 0.1 mV of zero (1.2 overcorrected to 1.6 mV).
+* takes it back once SW1 is off. At tt, 18 dB, without mismatch, dummies
+* of 0.8 and 1.2 moved the output offset to -0.09 and +1.6 mV, and the
+* drawn 0.84 reads +0.16 mV.
 xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -49,7 +50,7 @@ xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * closes, stays on CAZ as a gain error. With SW1 at 2.4 um it is the
 * slower of the two: at 0.9/0.4 the first window after a full-scale step
 * at ss_hot_lv read 2.7 mV above the later ones, at 0.9/0.15 1.1 mV.
-* The short device also leaves a third of the charge on P. A wide SW2
+* The short device also has a third of the channel charge. A wide SW2
 * with a narrow SW1 ties CAZ to X inside A2's auto-zero crossover
 * (2.4/0.4 with SW1 at 0.6 left 48 deg at ss, 125 C, 1.4 V).
 xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38

@@ -118,9 +118,9 @@ Gain code  tt mean, sigma     ss_cold mean,      \|mean\| + 3 sigma,
 =========  =================  =================  ====================
 
 Without mismatch the output offset was -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
-there by A3's own offset (design notes 45 and 46, commit 4bde8f9). After the hdc changes it read
-+0.17 mV at tt and 18 dB, in a copy of the extraction with SW2 edited to its new size (design
-note 60).
+there by A3's own offset (design notes 45 and 46, commit 4bde8f9). With the cells of this
+landing it reads +0.16 mV at tt and 18 dB (outoffset bench, signoff sim of commit 3c5a96a, hdc
+extracted).
 
 The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.40 mV at tt and
 1.60 mV at ss_cold (``make vtoi-mismatch``, commit 5f943d0, hdc extracted). Each gain's error against

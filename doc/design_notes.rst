@@ -902,15 +902,18 @@ where there is no post.log and keeps each repeated print as a figure of its own.
 57. Held value carried through A2's auto-zero
 =============================================
 
-In the whole run of commit 4bde8f9 the first marked conversion after a change from 0 to 18 dB
-was 9.4 mV short of the settled output at ss_hot_lv (4.68 % of full scale). A copy of the
-gain-change deck that saves the inner nodes (extracted hdc, ss_hot_lv) traced most of it to hdc.
+In the gain-change deck at ss_hot_lv (signoff sim, cells of commit 4bde8f9, which read 4.68 % of
+full scale) the first marked conversion after a change from 0 to 18 dB was 9.4 mV short of the
+settled output. A copy of that
+run that saves the inner nodes traced most of it to hdc.
 At the end of every sample with the code held at 18 dB, N sat 2.0 mV above VX and CAZ held
 -1.7 mV, while in the first sample with the new code N sat at -0.1 mV and CAZ held +0.3 mV.
 A2's auto-zero starts with O at the held value (about 190 mV above VX there). X follows O through
 SW1, overshot to 57 mV and kicked P through CAZ to 35 mV, and 125 ns later X was still 1.4 mV from
-its final value. What stays on CAZ is about 1 % of the last held value, and the SM units' slope at
-1.4 V turns 2 mV at N into about 15 mV at O. Each sample therefore carried part of the one before.
+its final value. What stays on CAZ is about 1 % of the last held value, and O at the end of the
+first sample with the new code was 15.5 mV short of its later value, while N differed by 2.1 mV,
+because the SM units are strongly nonlinear at 1.4 V. Each sample therefore carried part of the
+one before.
 
 Copies of the extraction with one device edited gave the figures below for the gain-change deck
 at ss_hot_lv (worst first conversion, % of full scale).
@@ -946,7 +949,7 @@ each step, and X then drifts with the junction leakage of its diffusion. The dum
 diffusion, as extracted, leaks 84 pA at ff, 125 C with 0.68 V on it (operating point of the
 device alone), and the reference crept by 0.5 mV over the long window against 0.2 mV without
 the dummy. In normal periods X is restored every 1 us, and the windows after the first stayed
-within 0.03 mV of each other in all three netlists. In each of them the first window after the
+within 0.04 mV of each other in all three netlists. In each of them the first window after the
 rising step read 0.5 mV above the later windows (0.6 % of the 84 mV step of V). That memory of
 the chain is left as found; the row stays open. With the clock stopped 800 ns into a period, VOUT drooped by
 20.9 mV at ff_hot and 13.3 mV at ff_hot_lv over 10 us (``make clockstop`` at commit 5f943d0),

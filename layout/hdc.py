@@ -413,14 +413,13 @@ def switch_block(x, y):
     left = ["VSS2", "PSB", "PAZ1B"] + PHASES[::-1] + ["VSS3"]
     block = Block(x + 1.6 + STRAP * (len(left) - 1), y, "n")
     block.tap("p")
+    inverses = {"PS": "PSB", "PAZ1": "PAZ1B"}
     w, l, _, _ = SIZES["invp"]
-    for phase in ("PS", "PAZ1"):
-        inverse = "PSB" if phase == "PS" else "PAZ1B"
+    for phase, inverse in inverses.items():
         block.row(w, l, [inverse, "VDD"], [phase], {phase: "top"}, [inverse, "VDD"], (False, False), "bottom", "p")
     block.tap()
     w, l, _, _ = SIZES["invn"]
-    for phase in ("PS", "PAZ1"):
-        inverse = "PSB" if phase == "PS" else "PAZ1B"
+    for phase, inverse in inverses.items():
         block.row(w, l, [inverse, "VSS"], [phase], {phase: "top"}, [inverse, "VSS"], (False, False), "bottom")
         block.tap()
     for name, drain, gate, source, dummies, down in (("sw", "IN", "PS", "N", (True, True), ["N", "IN"]),

@@ -9,7 +9,8 @@ BENCH       ?= function
 CORNER      ?= tt
 
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
-        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch clean
+        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch logic logic-bench \
+        flow clean
 
 all: rtl layout
 
@@ -54,6 +55,10 @@ signoff: rtl layout
 	    echo "signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	    test $$status -eq 0; \
 	done
+
+# sequencer through the stock OpenROAD flow: slack and violations
+flow:
+	flow/run.sh
 
 # one bench at one corner while designing
 sim: rtl layout

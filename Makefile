@@ -56,6 +56,24 @@ signoff: rtl layout
 	    test $$status -eq 0; \
 	done
 
+# sequencer benches in Icarus: the reset test, and the self-checking
+# bench around the model at its nominal parameters
+MODEL        ?= model/baseband.sv
+MODEL_PARAMS ?= model/nominal_params.svh
+LOGIC_DIR    := $(or $(SIGNOFF_DIR),build/logic)
+
+logic: logic-bench
+
+logic-bench:
+	mkdir -p $(LOGIC_DIR)
+	cp $(MODEL_PARAMS) $(LOGIC_DIR)/model_params.svh
+	iverilog -g2012 -o $(LOGIC_DIR)/logic_reset.vvp rtl/sequencer.sv benches/logic_reset.sv
+	iverilog -g2012 -I $(LOGIC_DIR) -o $(LOGIC_DIR)/logic_bench.vvp rtl/sequencer.sv $(MODEL) \
+	    benches/logic_bench.sv
+	vvp -n $(LOGIC_DIR)/logic_reset.vvp > $(LOGIC_DIR)/logic_reset.log
+	vvp -n $(LOGIC_DIR)/logic_bench.vvp > $(LOGIC_DIR)/logic_bench.log
+	python3 -m measure.logic $(LOGIC_DIR)/logic_reset.log $(LOGIC_DIR)/logic_bench.log
+
 # sequencer through the stock OpenROAD flow: slack and violations
 flow:
 	flow/run.sh

@@ -7,7 +7,7 @@ module logic_bench;
 
   localparam real HALF       = 62.5;      // ns, half a CLK cycle
   localparam int  PHASES     = 16;        // half cycles in one period
-  localparam real VCM        = 0.9;       // V, VDD/2 at the nominal 1.8 V
+  localparam real VCM        = 0.9;       // V, VDD/2 at 1.8 V; VIN and VOUT are node voltages
   localparam real VDC        = 0.018;     // V, DC input about VCM
   localparam real SINE_FREQ  = 4.0e3;     // Hz
   localparam real SINE_OUT   = 0.15;      // V, output amplitude of the sine
@@ -15,9 +15,9 @@ module logic_bench;
   localparam int  SYNC_EDGES = 4;         // rising edges from release to the first period
 
   // The model's gain at nominal parameters falls short of 2^code by the
-  // finite gain of A1, A2 and A3 in place (about 2.5 % in all) and rises
-  // by the held value's gain through the hold (0.3 %). GAIN_TOL allows
-  // twice that, and is still a tenth of a one-code slip (50 %).
+  // finite gain of A1, A2 and A3 in place, under 3 % at DC (the bench
+  // prints its worst). GAIN_TOL allows about twice that and is still a
+  // tenth of a one-code slip (50 %).
   localparam real GAIN_TOL   = 0.05;      // of G times the input
   localparam real OFFSET_TOL = 1.0e-3;    // V at VOUT
 
@@ -122,6 +122,8 @@ module logic_bench;
   bit         disturbed      = 1'b0;
   event       period_begins;
 
+  // k = 8, 4, 2, 1 divider units for codes 0 to 3, from groups of 1, 2
+  // and 4 units on EN1, EN2 and EN3 beside the unit that is always on
   function automatic logic [3:1] enables(input logic [1:0] code);
     return {code == 2'd0, code <= 2'd1, code <= 2'd2};
   endfunction

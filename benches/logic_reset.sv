@@ -14,8 +14,8 @@ module logic_reset;
   // ================================================================
   // one sequencer per case
   // ================================================================
-  // Cases 0 to 63 run the clock and assert RST_N in each half cycle of
-  // the fifth period, either after a reset (the sequencer running) or
+  // Cases 0 to 63 run the clock and assert RST_N in each of the 16 half
+  // cycles from 4 us on, either after a reset (the sequencer running) or
   // from power-up with every flop unknown. Cases 64 and 65 assert it
   // from power-up with CLK held low and high, and never clock it.
   logic             clk_run;
@@ -88,7 +88,7 @@ module logic_reset;
     rst_n[index] = 1'b1;
     #(SETTLE);
     check(index, "as reset is released");
-    #(HALF / 2 - SETTLE);
+    #(($floor(($realtime - HALF / 2) / HALF) + 1.0) * HALF + HALF / 2 - $realtime);
     for (int half = 0; half < 48; half++) begin
       check(index, "after release");
       #(HALF);

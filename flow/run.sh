@@ -26,6 +26,11 @@ set_propagated_clock [all_clocks]
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 
+# every endpoint constrained, every register clocked
+puts "check_setup begin"
+check_setup -verbose -unconstrained_endpoints -no_clock -loops -generated_clocks
+puts "check_setup end"
+
 # 5 % derate: late paths slower, early paths faster
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -30,6 +30,13 @@ def slacks(text):
     return found
 
 
+def setup_problems(text):
+    match = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
+    if not match:
+        raise MeasureError("no check_setup section in the STA log")
+    return [line for line in match.group(1).splitlines() if line.strip()]
+
+
 def antenna_nets(text):
     matches = re.findall(r"^antenna nets (\d+)\s*$", text, re.M)
     if len(matches) != 1:
@@ -59,6 +66,9 @@ def main():
     args = parser.parse_args()
 
     sta = read(args.sta_log)
+    problems = setup_problems(sta)
+    if problems:
+        raise MeasureError("STA setup check: " + "; ".join(problems[:5]))
     found = slacks(sta)
     for (corner, check), value in found.items():
         print(f"{corner} corner, {'setup' if check == 'max' else 'hold'}: {value:.3f} ns")

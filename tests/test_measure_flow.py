@@ -74,3 +74,14 @@ def test_missing_route_report_fails(tmp_path):
 
 def test_garbled_klayout_count_fails(tmp_path):
     assert run(*cases(tmp_path, count="no DRC run\n")).returncode != 0
+
+
+def test_unconstrained_endpoint_fails(tmp_path):
+    sta = (CASES / "sta.log").read_text().replace(
+        "check_setup begin\n", "check_setup begin\nWarning: There is 1 unconstrained endpoint.\n")
+    assert run(*cases(tmp_path, sta=sta)).returncode != 0
+
+
+def test_missing_setup_section_fails(tmp_path):
+    sta = (CASES / "sta.log").read_text().replace("check_setup end\n", "")
+    assert run(*cases(tmp_path, sta=sta)).returncode != 0

@@ -9,7 +9,8 @@ BENCH       ?= function
 CORNER      ?= tt
 
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
-        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch clean
+        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq \
+        plots timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot clean
 
 all: rtl layout
 
@@ -154,6 +155,57 @@ gain-mismatch: rtl layout
 	      $(SIM) gaindc --corner $$corner --samples 30 --out build/records/$@/$$corner \
 	          || echo "exit status $$?"; done; \
 	  $(STATS) build/records/$@/*/spec/gaindc || echo "exit status $$?")
+
+# supply rejection of a 10 mV tone on VDD at 10 kHz and 100 kHz
+psrr: rtl layout
+	$(call record,psrr bench at tt with a 10 mV tone on VDD at gain codes 0 and 3,\
+	  $(SIM) psrr --corner tt --at gcode=0,3 --at ftone=10000,100000 \
+	      --out build/records/psrr || echo "exit status $$?")
+
+# gain and phase from 1 kHz to 400 kHz on transistors
+TONES = 1000,15625,62500,125000,250000,400000
+
+gainfreq: rtl layout
+	$(call record,gainfreq bench at tt at gain codes 0 and 3,\
+	  $(SIM) gainfreq --corner tt --at gcode=0,3 --at ftone=$(TONES) \
+	      --out build/records/gainfreq || echo "exit status $$?")
+
+# ------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------
+# Each runs its bench at tt into build/plots/TARGET, plots from that run
+# folder into doc/img, and records what signoff sim and the script
+# printed in doc/records/TARGET.txt.
+PLOTS = build/plots
+
+plots: timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot
+
+timing-plot: rtl layout
+	$(call record,timing bench at tt and gain code 0 and scripts/plot_timing.py,\
+	  $(SIM) timing --corner tt --at gcode=0 --out $(PLOTS)/$@; \
+	  python3 scripts/plot_timing.py $(PLOTS)/$@/spec/timing/tt_gcode_0.0 doc/img/timing.png)
+
+gainstep-plot: rtl layout
+	$(call record,gainstep bench at tt and scripts/plot_gainstep.py,\
+	  $(SIM) gainstep --corner tt --out $(PLOTS)/$@; \
+	  python3 scripts/plot_gainstep.py $(PLOTS)/$@/spec/gainstep/tt doc/img/gainstep.png)
+
+settling-plot: rtl layout
+	$(call record,settling bench at tt and scripts/plot_settling.py,\
+	  $(SIM) settling --corner tt --out $(PLOTS)/$@; \
+	  python3 scripts/plot_settling.py $(PLOTS)/$@/spec/settling/tt doc/img/settling.png)
+
+loopgain-plot: rtl layout
+	$(call record,loopgain bench at tt and ss_hot_lv and gain code 0 and scripts/plot_loopgain.py,\
+	  for corner in tt ss_hot_lv; do \
+	      $(SIM) loopgain --corner $$corner --at gcode=0 --out $(PLOTS)/$@/$$corner; done; \
+	  python3 scripts/plot_loopgain.py doc/img/loopgain.png \
+	      tt=$(PLOTS)/$@/tt/spec/loopgain/tt_gcode_0.0 \
+	      ss_hot_lv=$(PLOTS)/$@/ss_hot_lv/spec/loopgain/ss_hot_lv_gcode_0.0)
+
+# from the record of make gainfreq, so the plot needs no simulation
+gainfreq-plot:
+	python3 scripts/plot_gainfreq.py doc/records/gainfreq.txt doc/img/gainfreq.png
 
 clean:
 	rm -rf build

@@ -63,6 +63,17 @@ def gain_code():
     return int(value)
 
 
+def tone_frequency(highest):
+    text = environment("SIGNOFF_FTONE")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_FTONE is not a number: {text!r}") from None
+    if not 0 < value < highest:
+        raise MeasureError(f"SIGNOFF_FTONE must lie between 0 and {highest:g} Hz, got {text!r}")
+    return value
+
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------

@@ -157,9 +157,12 @@ gain-mismatch: rtl layout
 	  $(STATS) build/records/$@/*/spec/gaindc || echo "exit status $$?")
 
 # supply rejection of a 10 mV tone on VDD at 10 kHz and 100 kHz
+ENDS         = 0,3
+RIPPLE_TONES = 10000,100000
+
 psrr: rtl layout
 	$(call record,psrr bench at tt with a 10 mV tone on VDD at gain codes 0 and 3,\
-	  $(SIM) psrr --corner tt --at gcode=0,3 --at ftone=10000,100000 \
+	  $(SIM) psrr --corner tt --at gcode=$(ENDS) --at ftone=$(RIPPLE_TONES) \
 	      --out build/records/psrr || echo "exit status $$?")
 
 # gain and phase from 1 kHz to 400 kHz on transistors
@@ -167,7 +170,7 @@ TONES = 1000,15625,62500,125000,250000,400000
 
 gainfreq: rtl layout
 	$(call record,gainfreq bench at tt at gain codes 0 and 3,\
-	  $(SIM) gainfreq --corner tt --at gcode=0,3 --at ftone=$(TONES) \
+	  $(SIM) gainfreq --corner tt --at gcode=$(ENDS) --at ftone=$(TONES) \
 	      --out build/records/gainfreq || echo "exit status $$?")
 
 # ------------------------------------------------------------------

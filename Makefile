@@ -178,30 +178,32 @@ gainfreq: rtl layout
 # ------------------------------------------------------------------
 # Each runs its bench at tt into build/plots/TARGET, plots from that run
 # folder into doc/img, and records what signoff sim and the script
-# printed in doc/records/TARGET.txt.
+# printed in doc/records/TARGET.txt. A missed row is recorded with its
+# exit status; a run that leaves no waveform stops the plot.
 PLOTS = build/plots
 
 plots: timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot
 
 timing-plot: rtl layout
 	$(call record,timing bench at tt and gain code 0 and scripts/plot_timing.py,\
-	  $(SIM) timing --corner tt --at gcode=0 --out $(PLOTS)/$@; \
+	  $(SIM) timing --corner tt --at gcode=0 --out $(PLOTS)/$@ || echo "exit status $$?"; \
 	  python3 scripts/plot_timing.py $(PLOTS)/$@/spec/timing/tt_gcode_0.0 doc/img/timing.png)
 
 gainstep-plot: rtl layout
 	$(call record,gainstep bench at tt and scripts/plot_gainstep.py,\
-	  $(SIM) gainstep --corner tt --out $(PLOTS)/$@; \
+	  $(SIM) gainstep --corner tt --out $(PLOTS)/$@ || echo "exit status $$?"; \
 	  python3 scripts/plot_gainstep.py $(PLOTS)/$@/spec/gainstep/tt doc/img/gainstep.png)
 
 settling-plot: rtl layout
 	$(call record,settling bench at tt and scripts/plot_settling.py,\
-	  $(SIM) settling --corner tt --out $(PLOTS)/$@; \
+	  $(SIM) settling --corner tt --out $(PLOTS)/$@ || echo "exit status $$?"; \
 	  python3 scripts/plot_settling.py $(PLOTS)/$@/spec/settling/tt doc/img/settling.png)
 
 loopgain-plot: rtl layout
 	$(call record,loopgain bench at tt and ss_hot_lv and gain code 0 and scripts/plot_loopgain.py,\
 	  for corner in tt ss_hot_lv; do \
-	      $(SIM) loopgain --corner $$corner --at gcode=0 --out $(PLOTS)/$@/$$corner; done; \
+	      $(SIM) loopgain --corner $$corner --at gcode=0 --out $(PLOTS)/$@/$$corner \
+	          || echo "exit status $$?"; done; \
 	  python3 scripts/plot_loopgain.py doc/img/loopgain.png \
 	      tt=$(PLOTS)/$@/tt/spec/loopgain/tt_gcode_0.0 \
 	      ss_hot_lv=$(PLOTS)/$@/ss_hot_lv/spec/loopgain/ss_hot_lv_gcode_0.0)

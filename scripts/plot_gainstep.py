@@ -46,7 +46,8 @@ def main():
     for (change, code), end in zip(CHANGES, ends):
         begin = max(change, options.after)
         level = -INPUT * 2**code * 1e3
-        axis.hlines(level, begin * 1e6, end * 1e6, color="tab:red", linewidth=0.7, linestyle="--")
+        axis.hlines(level, begin * 1e6, end * 1e6, color="tab:red", linewidth=0.7, linestyle="--",
+                    label="-2^code x 25 mV" if change == 0 else None)
         axis.text(begin * 1e6 + 0.2, level + 6, f"code {code}", fontsize=7, color="tab:red")
         if change > 0:
             axis.axvline(change * 1e6, color="0.5", linewidth=0.5)

@@ -52,6 +52,16 @@ def main():
     figure, (logic, analog) = plt.subplots(
         2, 1, sharex=True, figsize=(8, 5.4), dpi=110, gridspec_kw={"height_ratios": [3, 1]})
 
+    # edges of the first period, at VDD/2
+    for name, label in LOGIC[1:]:
+        edges = []
+        for edge in ("rising", "falling"):
+            for moment in crossings(time, wave.real(name), options.vdd / 2, edge):
+                if start - 1e-9 <= moment < start + PERIOD - 1e-9:
+                    edges.append((round((moment - start) * 1e9, 1) + 0.0, edge))
+        print(f"{label}: " + (", ".join(f"{edge} {moment:.1f} ns" for moment, edge in sorted(edges))
+                              or "no edge"))
+
     # gate nets after the phase drivers, scaled to one row each
     for row, (name, label) in enumerate(LOGIC):
         level = len(LOGIC) - 1 - row

@@ -1013,3 +1013,24 @@ ff_hot, ss_hot_lv and ff_hot_lv. In that run at tt, V rose by 0.30 mV over the l
 first window after the step, then read 0.31 mV lower at the end of every later window, and the
 reference run, without A2's auto-zero, went on rising to 0.24 mV above the first window. The
 tail inside the window and what CAZ still carries both remain, and the row stays open.
+
+61. Datasheet runs
+==================
+
+The supply-rejection bench puts its 10 mV tone in series with the supply source, which chain.inc
+held as a fixed source. The stage with its sequencer now sits in stage.inc, and chain.inc adds
+the fixed supply to it, so the other chain benches simulate the same netlist as before.
+
+The first ``make psrr`` ran gain code 0 at 10 kHz alone and stopped, because make splits the
+arguments of ``$(call record,...)`` at every comma and ``--at gcode=0,3`` lost its second code.
+The records pass such lists through variables (ENDS, RIPPLE_TONES, TONES), as SIGNS and CODES
+already did.
+
+The first ``make settling-plot`` wrote no picture. ``signoff sim`` exits non-zero when the tt
+settling row is missed (0.464 %), and the record's shell stops at the first failing command. The
+plot records now write the exit status and go on, while a run that leaves no waveform still stops
+the plot script.
+
+The gain-frequency fit first took the source's amplitude as its input and read 0 dB at 1 kHz as
+-0.39 dB, of which the 1 kohm source resistance against the 50 kohm Rin takes 0.17 dB. The fit
+now takes the tone of VIN at the same held-sample times, which reads -0.21 dB.

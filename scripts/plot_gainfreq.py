@@ -2,6 +2,7 @@
 # plot_gainfreq.py   gain and phase against frequency, transistors
 # ------------------------------------------------------------------
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -23,11 +24,13 @@ def read_points(path):
         if not match:
             continue
         corner, frequency, code, figures = match.groups()
-        values = dict(field.split("=") for field in figures.split(", "))
         try:
+            values = dict(field.split("=") for field in figures.split(", "))
             point = (float(frequency), float(values["gain_err_db"]), float(values["phase_deg"]))
         except (KeyError, ValueError):
             raise SystemExit(f"plot_gainfreq.py: {path}: cannot read {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in point):
+            raise SystemExit(f"plot_gainfreq.py: {path}: not a finite number in {line.strip()!r}")
         points.setdefault((corner, int(float(code))), []).append(point)
     if not points:
         raise SystemExit(f"plot_gainfreq.py: {path}: no gainfreq lines")

@@ -1,4 +1,7 @@
 * gainfreq: whole chain, tone of parameter frequency, held samples
+
+* make gainfreq records each run; scripts/plot_gainfreq.py draws the
+* points from that record (make gainfreq-plot).
 .include $ROOT/benches/chain.inc
 
 * gain pins from the gain code

@@ -1,4 +1,7 @@
 * timing: whole chain over two periods, switch gates, VALID and VOUT
+
+* scripts/plot_timing.py draws doc/img/timing.png from timing.dat
+* (make timing-plot).
 .include $ROOT/benches/chain.inc
 
 * gain pins from the gain code

@@ -9,7 +9,8 @@ BENCH       ?= function
 CORNER      ?= tt
 
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
-        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch clean
+        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch clean \
+        model-params model-thd model-bode model-sndr
 
 all: rtl layout
 
@@ -154,6 +155,25 @@ gain-mismatch: rtl layout
 	      $(SIM) gaindc --corner $$corner --samples 30 --out build/records/$@/$$corner \
 	          || echo "exit status $$?"; done; \
 	  $(STATS) build/records/$@/*/spec/gaindc || echo "exit status $$?")
+
+# ------------------------------------------------------------------
+# Records of the real-number model
+# ------------------------------------------------------------------
+# Parameters from one model bench run at MODEL_CORNER; the bench exits
+# non-zero where its row is missed, and its parameters still stand.
+MODEL_CORNER ?= tt
+MODEL_RUN    := build/records/model-params/$(MODEL_CORNER)
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.svh
+
+model-params: rtl layout
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/baseband.toml model --corner $(MODEL_CORNER) -j 1 --out $(MODEL_RUN) || echo "exit status $$?"
+	test -s $(MODEL_PARAMS)
+
+model-thd model-bode model-sndr: model-params setup
+	mkdir -p doc/records
+	python3 scripts/model_records.py $@ $(MODEL_PARAMS) --corner $(MODEL_CORNER) \
+	    --commit $$(git rev-parse --short HEAD) --out doc/records/$@.txt
 
 clean:
 	rm -rf build

@@ -1013,3 +1013,37 @@ ff_hot, ss_hot_lv and ff_hot_lv. In that run at tt, V rose by 0.30 mV over the l
 first window after the step, then read 0.31 mV lower at the end of every later window, and the
 reference run, without A2's auto-zero, went on rising to 0.24 mV above the first window. The
 tail inside the window and what CAZ still carries both remain, and the row stays open.
+
+61. Parameters of the real-number model
+=======================================
+
+The model bench (``signoff sim signoff/baseband.toml model``) first read the op-amp's gain from
+DC sweeps of an inverter about VX. The differences it needed were 0.1 to 0.4 mV, finer than
+reltol resolves on 0.58 V, and it read gains of 28 and 1.3 at tt. Every small-signal ratio of
+the bench now comes from an AC run at 1 Hz with one source on at a time.
+
+Rin, read as the ratio of its drop to that of one divider unit with the unit's conductance taken
+from the divider cell alone, came out 2.3 % above Rf at ss_hot_lv (46.2 against 45.1 kohm). The
+DC sink's copy at S1 adds its output conductance to the unit at gain code 3. The ratio is now
+read at codes 0 and 3, and the difference of the two over the difference of the divider's
+conductances leaves the sink out.
+
+The chain's gain error (-0.18 to -0.22 dB at tt in the gaindc bench) does not come from the
+op-amps' DC gain. AC runs at 1 Hz read 1290 for A2 (the op-amp alone, its gain at two loads
+taken to the 16 units of M1 and M2) and 1350 for A3 (in the i-to-v converter).
+A copy of the bench's chain deck that saves the inner nodes (tt, gain code 0, schematic with the
+extracted hdc) traced it to S2 and S3. At the end of the sample window S2 moved 0.21 mV against
+27.9 mV of O, which is an A2 of 132, and at the VALID fall S3 moved 0.16 mV against VX for
+96 mV of VOUT, an A3 of 598. What A2's auto-zero leaves of the last held value stays on CAZ and
+follows that value (notes 24 and 57), so it acts as a loss of loop gain. The model therefore
+takes 1/A of each op-amp as it acts in place, from a run of the signal path (v-to-i, hdc and
+i-to-v driven by pulse phases through the stage's own drivers) at gain codes 0 and 3. A1 is read
+at both codes, and the model runs 1/A1 linearly in the unit count between them, since A1's load
+is k + 8 units. At ss_hot_lv S1 moved by under 10 uV, and its sign varied, so the bench carries
+1/A rather than A.
+
+Two fixtures of that run failed first. A resistor from S2 to VX in place of the v-to-i
+converter's output conductance carried the held current into VX through the hold, and VX moved
+11 mV. With both op-amps out of auto-zero at the operating point, X and X1 floated and VX was
+still settling 3.5 us into the run. The hdc now takes a current source alone, and the run starts
+with both op-amps in auto-zero.

@@ -11,19 +11,18 @@ from measure.command import MeasureError, environment, report, run, run_file, su
 ROOT     = Path(__file__).resolve().parent.parent
 CODES    = (0, 1, 2, 3)
 LEVELS   = (0.05, 0.025, 0.0125, 0.00625)
-PERIOD   = 312.5e-9
-STEP_NS  = 312.5
-NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+WINDOW   = 312.5
 
 # order and format of model_params.svh
 PARAMETERS = ("VCM", "VX", "RIN", "RF", "G_DIV", "G_HDC", "INV_A1_CODE0", "INV_A1_CODE3", "INV_A2", "INV_A3", "HOLD_GAIN",
               "TAU_HDC", "TAU_OUT", "VOS_A1", "VOS_A2", "VOS_OUT", "VOUT_MAX", "VOUT_MIN",
               "CH", "CAZ1", "CAZ2", "TEMP", "NOISE_ON", "SEED")
 
-# Capacitors as drawn (cells hdc and vtoi, mim 2 fF/um2 with fringe), the
-# held offsets of A1 and A2 after auto-zero (design notes 5, 43 and 44:
-# the dummies leave under 0.2 mV), and the i-to-v output time constant
-# (A3 with Rf and Cf, loop-gain bench crossover near 8 MHz).
+# Set, not measured: the capacitors as the cells state them, the held
+# offsets of A1 and A2 after auto-zero (without mismatch the stage's
+# output offset is a fraction of a millivolt, datasheet section 5), and
+# a round i-to-v time constant, which the gain does not see because VOUT
+# is read 375 ns after the window.
 FIXED = {"CH": 0.53e-12, "CAZ1": 2.9e-12, "CAZ2": 2.1e-12, "VOS_A1": 0.0, "VOS_A2": 0.0,
          "TAU_OUT": 20.0}
 
@@ -59,7 +58,7 @@ def spice_failures(text):
 # ------------------------------------------------------------------
 # Parameters from the block runs
 # ------------------------------------------------------------------
-def settling_tau(before, first, final, window=STEP_NS):
+def settling_tau(before, first, final, window=WINDOW):
     """Time constant in ns from the first window after a step and the settled value."""
     span = before - final
     if abs(span) < 1e-6:

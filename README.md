@@ -92,6 +92,28 @@ that write their results, misses included, to doc/records/:
 | `make gain-mismatch` | gain of each code against 2^code, 30 mismatch samples |
 | `make vtoi-mismatch` | input offset of the v-to-i converter alone, 30 mismatch samples |
 | `make offset-rs` | input offset with Rs = 1 kohm and Rs = 0 |
+| `make model-thd` | THD of the model against output amplitude up to its swing limit, each gain |
+| `make model-bode` | gain and phase of the model from 1 to 400 kHz, each gain |
+| `make model-sndr` | SNDR of the model over 1024 samples with its sampled kT/C noise on |
+
+The model records take their parameters from one model bench run at MODEL_CORNER (tt unless
+set), so each says which corner it stands for.
+
+## Real-number model
+
+model/baseband.sv is a real-number SystemVerilog model of the stage with its sequencer
+(module `baseband_model`, the product sequencer inside), for Icarus 13. It computes the gain
+from the resistor strings, the unit counts of the divider and of M1 and M2 (8/k), and the error
+at each summing node that the op-amps leave in place. The hdc sample settles towards the input
+current over the window, and the output clips at the swing limits. The sampled kT/C noise of Ch,
+CAZ1 and CAZ2 can be switched on (NOISE_ON, SEED). Its parameters come from one generated file,
+model_params.svh, which the model bench writes for each corner from short runs of the blocks:
+the divider cell alone, Rin, M1, Rf and the swing from DC and AC runs, and 1/A of A1, A2 and A3,
+the hold step and the hdc time constant from a run of the signal path with pulse phases. The
+bench then compares the model's gain of each code with a transistor run of the whole chain
+(two DC levels a code), and the row model_gain holds the worst difference at 0.2 dB. Design note
+61 gives the reasons for the parameter runs. model/nominal_params.svh serves runs without a
+corner.
 
 ## Drawn cell
 
@@ -130,6 +152,7 @@ Netgen for the drawn cell's checks, and matplotlib for `make demo`.
 |---|---|
 | cells | one SPICE subcircuit a block |
 | rtl | the phase sequencer |
+| model | the real-number model and its Icarus testbenches |
 | layout | the drawing of hdc with A2 and the script of its picture |
 | benches | ngspice testbenches of the sign-off rows |
 | measure | measurements run after the benches (Python) |

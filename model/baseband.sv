@@ -15,8 +15,8 @@ module baseband_model #(
     parameter real G_HDC     = 8.25e-6,    // S, one M1 or M2 unit
 
     // 1/A of the op-amps as they act in place at the end of the sample
-    // window (A2 with what its auto-zero leaves of the last held value)
-    // and at the VALID fall (A3)
+    // window (A2 with what its auto-zero leaves of the last held value,
+    // design notes 24, 57 and 61) and at the VALID fall (A3)
     parameter real INV_A1_CODE0 = 1.4e-3,
     parameter real INV_A1_CODE3 = 1.0e-3,
     parameter real INV_A2    = 7.0e-3,
@@ -105,6 +105,8 @@ module baseband_model #(
   // ================================================================
   // v-to-i: Rin, A1 and the divider
   // ================================================================
+  // With ideal op-amps the gain is G = -(RF/RIN)(8/k) (datasheet
+  // section 1); the equations below add what each summing node misses.
   // The divider's k units carry the Rin current from S1 to V1, and the
   // eight output units carry it on from V1 to S2 (thesis sections 2.4
   // and 4.3). Both ends sit at VX only to within A1's and A2's finite
@@ -140,6 +142,14 @@ module baseband_model #(
     o_seen = pazn ? o_held : 0.0;
   end
 
+  // As SW opens, the held value takes the step that the path run reads
+  // between the window's end and the VALID fall, and Ch's kT/C noise
+  // (thesis section 3.4.2)
+  always @(negedge ps) begin
+    o_held = o_held * HOLD_GAIN;
+    if (NOISE_ON != 0) o_held = o_held + gauss($sqrt(KT / CH));
+  end
+
   // ================================================================
   // i-to-v: A3 and Rf
   // ================================================================
@@ -161,15 +171,10 @@ module baseband_model #(
   end
 
   // ================================================================
-  // sampled kT/C noise
+  // offsets held after auto-zero
   // ================================================================
-  // Ch as SW opens, CAZ2 as SW1 and SW2 open, CAZ1 as A1's pair opens
-  // (thesis section 3.4.2)
-  always @(negedge ps) begin
-    o_held = o_held * HOLD_GAIN;
-    if (NOISE_ON != 0) o_held = o_held + gauss($sqrt(KT / CH));
-  end
-
+  // CAZ2 as SW1 and SW2 open, CAZ1 as A1's auto-zero pair opens, each
+  // with its kT/C noise (thesis sections 3.2.2 and 3.4.2)
   always @(negedge paz1)
     vos2 = VOS_A2 + ((NOISE_ON != 0) ? gauss($sqrt(KT / CAZ2)) : 0.0);
 

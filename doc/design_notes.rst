@@ -1047,3 +1047,9 @@ converter's output conductance carried the held current into VX through the hold
 11 mV. With both op-amps out of auto-zero at the operating point, X and X1 floated and VX was
 still settling 3.5 us into the run. The hdc now takes a current source alone, and the run starts
 with both op-amps in auto-zero.
+
+With these parameter runs the model's gain of every code stands 0.01 to 0.10 dB above the
+chain's (schematic with the extracted hdc), and the worst code read 0.060, 0.036, 0.095, 0.058
+and 0.037 dB at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (signoff sim of the model bench,
+commit 0292d10; tt again at commit c3980ab). Each run took 2.0 to 2.7 minutes on one core, two
+thirds of it in the chain's 44 us transient.

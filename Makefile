@@ -11,7 +11,7 @@ CORNER      ?= tt
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
         crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq \
         plots timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot logic logic-bench \
-        flow clean
+        flow model-params model-thd model-bode model-sndr clean
 
 all: rtl layout
 
@@ -234,6 +234,25 @@ loopgain-plot: rtl layout
 # from the record of make gainfreq, so the plot needs no simulation
 gainfreq-plot:
 	python3 scripts/plot_gainfreq.py doc/records/gainfreq.txt doc/img/gainfreq.png
+
+# ------------------------------------------------------------------
+# Records of the real-number model
+# ------------------------------------------------------------------
+# Parameters from one model bench run at MODEL_CORNER; the bench exits
+# non-zero where its row is missed, and its parameters still stand.
+MODEL_CORNER ?= tt
+MODEL_RUN    := build/records/model-params/$(MODEL_CORNER)
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.svh
+
+model-params: rtl layout
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/baseband.toml model --corner $(MODEL_CORNER) -j 1 --out $(MODEL_RUN) || echo "exit status $$?"
+	test -s $(MODEL_PARAMS)
+
+model-thd model-bode model-sndr: model-params setup
+	mkdir -p doc/records
+	python3 scripts/model_records.py $@ $(MODEL_PARAMS) --corner $(MODEL_CORNER) \
+	    --commit $$(git rev-parse --short HEAD) --out doc/records/$@.txt
 
 clean:
 	rm -rf build

@@ -242,16 +242,16 @@ gainfreq-plot:
 # non-zero where its row is missed, and its parameters still stand.
 MODEL_CORNER ?= tt
 MODEL_RUN    := build/records/model-params/$(MODEL_CORNER)
-MODEL_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.svh
+CORNER_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.svh
 
 model-params: rtl layout
 	rm -rf $(MODEL_RUN)
 	signoff sim signoff/baseband.toml model --corner $(MODEL_CORNER) -j 1 --out $(MODEL_RUN) || echo "exit status $$?"
-	test -s $(MODEL_PARAMS)
+	test -s $(CORNER_PARAMS)
 
 model-thd model-bode model-sndr: model-params setup
 	mkdir -p doc/records
-	python3 scripts/model_records.py $@ $(MODEL_PARAMS) --corner $(MODEL_CORNER) \
+	python3 scripts/model_records.py $@ $(CORNER_PARAMS) --corner $(MODEL_CORNER) \
 	    --commit $$(git rev-parse --short HEAD) --out doc/records/$@.txt
 
 clean:

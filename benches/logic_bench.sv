@@ -7,7 +7,6 @@ module logic_bench;
 
   localparam real HALF       = 62.5;      // ns, half a CLK cycle
   localparam int  PHASES     = 16;        // half cycles in one period
-  localparam real VCM        = 0.9;       // V, VDD/2 at 1.8 V; VIN and VOUT are node voltages
   localparam real VDC        = 0.018;     // V, DC input about VCM
   localparam real SINE_FREQ  = 4.0e3;     // Hz
   localparam real SINE_OUT   = 0.15;      // V, output amplitude of the sine
@@ -35,7 +34,7 @@ module logic_bench;
   logic       clk   = 1'b0;
   logic       rst_n;
   logic [1:0] gain  = 2'd0;
-  real        vin   = VCM + VDC;
+  real        vin   = 0.0;
   real        vout;
   logic       valid;
 
@@ -49,6 +48,13 @@ module logic_bench;
       .vout (vout),
       .valid(valid)
   );
+
+  // VIN and VOUT are node voltages about the model's own VCM
+  real vcm;
+  initial begin
+    vcm = dut.VCM;
+    vin = vcm + VDC;
+  end
 
   wire [9:0] out_vec = dut.seq.out_vec;
   wire       paz1    = out_vec[9];
@@ -117,7 +123,7 @@ module logic_bench;
   logic [1:0] code_in_effect = 2'd0;
   logic [1:0] sample_code    = 2'd0;
   real        sample_vin     = 0.0;
-  int         blank          = 0;
+  int         blank          = 2;
   bit         valid_period   = 1'b0;
   bit         disturbed      = 1'b0;
   event       period_begins;
@@ -148,7 +154,7 @@ module logic_bench;
     edge_time = $realtime;
     if (synced) position = (position + 1) % PHASES;
 
-    // code taken at 500 ns, two conversions blanked after a change
+    // code taken at 500 ns, two conversions blanked after a change or reset
     if (synced && position == 8) begin
       sample_code = code_in_effect;
       sample_vin  = vin;
@@ -255,7 +261,7 @@ module logic_bench;
       for (int index = 0; index < segment.size(); index++)
         expect_true(magnitude(segment[index] - settled) <= SETTLE_TOL,
                     $sformatf("marked conversion %0d of code %0d is %0.3f mV from the settled %0.4f V",
-                              index, segment_code, 1e3 * (segment[index] - settled), settled - VCM));
+                              index, segment_code, 1e3 * (segment[index] - settled), settled - vcm));
       segment.delete();
     end
   endtask
@@ -267,14 +273,14 @@ module logic_bench;
     real target, tolerance;
     if ($realtime != reset_time && !disturbed) begin
       conversions++;
-      target    = VCM - gain_of(sample_code) * (sample_vin - VCM);
-      tolerance = GAIN_TOL * gain_of(sample_code) * magnitude(sample_vin - VCM) + OFFSET_TOL;
+      target    = vcm - gain_of(sample_code) * (sample_vin - vcm);
+      tolerance = GAIN_TOL * gain_of(sample_code) * magnitude(sample_vin - vcm) + OFFSET_TOL;
       expect_true(magnitude(vout - target) <= tolerance,
                   $sformatf("VOUT %0.4f V at code %0d and input %0.4f V, expected %0.4f V about VCM",
-                            vout - VCM, sample_code, sample_vin - VCM, target - VCM));
+                            vout - vcm, sample_code, sample_vin - vcm, target - vcm));
       if (!sine_on &&
-          magnitude((vout - VCM) / (target - VCM) - 1.0) > magnitude(worst_error))
-        worst_error = (vout - VCM) / (target - VCM) - 1.0;
+          magnitude((vout - vcm) / (target - vcm) - 1.0) > magnitude(worst_error))
+        worst_error = (vout - vcm) / (target - vcm) - 1.0;
       if (!sine_on) begin
         if (segment.size() > 0 && (sample_code != segment_code || sample_vin != segment_vin))
           close_segment();
@@ -303,7 +309,7 @@ module logic_bench;
     synced = 1'b0;
     release_edges = 0;
     code_in_effect = 2'd0;
-    blank = 0;
+    blank = 2;
     valid_period = 1'b0;
     #(0.5);
     expect_true(out_vec === RESET_VALUE,
@@ -334,7 +340,7 @@ module logic_bench;
 
   always #(5.0)
     if (sine_on)
-      vin = VCM + SINE_OUT / gain_of(gain)
+      vin = vcm + SINE_OUT / gain_of(gain)
                   * $sin(2.0 * 3.14159265358979 * SINE_FREQ * 1.0e-9 * ($realtime - sine_start));
 
   initial begin

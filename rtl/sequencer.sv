@@ -43,7 +43,7 @@ module sequencer (
       ps_rise_half <= 1'b0;
       pvazn        <= 1'b0;
       valid        <= 1'b0;
-      blank        <= 2'd0;
+      blank        <= 2'd2;    // held value stale after reset
       en           <= 3'b111;
     end else begin
       phase        <= next_phase;

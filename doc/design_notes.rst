@@ -1074,3 +1074,16 @@ chain's (schematic with the extracted hdc), and the worst code read 0.060, 0.036
 and 0.037 dB at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (signoff sim of the model bench,
 commit 0292d10; tt again at commit c3980ab). Each run took 2.0 to 2.7 minutes on one core, two
 thirds of it in the chain's 44 us transient.
+
+63. VALID after reset
+=====================
+
+The logic bench around the model asserted reset in each half cycle with a new gain code and
+compared every conversion that VALID marked with the last one of the same code. After a reset
+with code 0 that followed code 3, the first marked conversion was 0.85 to 0.88 mV from the
+settled output, outside the bench's 0.8 mV (the 0.4 % settling limit of the 200 mV full scale).
+Reset cleared the blanking counter, so VALID marked the first conversion after release, whose
+sample started from a held value of the old code and settled over one window only (model at the
+tt parameters of the model bench, time constant 62.6 ns, 0.68 % of a 126 mV step). Reset now
+loads the counter with two, as a code change does, so the first two conversions after release
+are blanked. The bench then read no failures, and the planted enable_edge fault still gave 150.

@@ -10,7 +10,7 @@ CORNER      ?= tt
 
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
         crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq \
-        plots timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot logic logic-bench \
+        plots timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot model-thd-plot logic logic-bench \
         flow model-params model-thd model-bode model-sndr clean
 
 all: rtl layout
@@ -205,7 +205,7 @@ gainfreq: rtl layout
 # exit status; a run that leaves no waveform stops the plot.
 PLOTS = build/plots
 
-plots: timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot
+plots: timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot model-thd-plot
 
 timing-plot: rtl layout
 	$(call record,timing bench at tt and gain code 0 and scripts/plot_timing.py,\
@@ -233,7 +233,8 @@ loopgain-plot: rtl layout
 
 # from the record of make gainfreq, so the plot needs no simulation
 gainfreq-plot:
-	python3 scripts/plot_gainfreq.py doc/records/gainfreq.txt doc/img/gainfreq.png
+	python3 scripts/plot_gainfreq.py doc/records/gainfreq.txt doc/img/gainfreq.png \
+	    --model doc/records/model-bode.txt
 
 # ------------------------------------------------------------------
 # Records of the real-number model
@@ -243,6 +244,7 @@ gainfreq-plot:
 MODEL_CORNER ?= tt
 MODEL_RUN    := build/records/model-params/$(MODEL_CORNER)
 CORNER_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.svh
+MODEL_SUFFIX := $(if $(filter tt,$(MODEL_CORNER)),,-$(MODEL_CORNER))
 
 model-params: rtl layout
 	rm -rf $(MODEL_RUN)
@@ -252,7 +254,12 @@ model-params: rtl layout
 model-thd model-bode model-sndr: model-params setup
 	mkdir -p doc/records
 	python3 scripts/model_records.py $@ $(CORNER_PARAMS) --corner $(MODEL_CORNER) \
-	    --commit $$(git rev-parse --short HEAD) --out doc/records/$@.txt
+	    --commit $$(git rev-parse --short HEAD) --out doc/records/$@$(MODEL_SUFFIX).txt
+
+# from the model-thd records at tt and ss_hot_lv, so the plot needs no simulation
+model-thd-plot:
+	python3 scripts/plot_model_thd.py doc/img/model_thd.png doc/records/model-thd.txt \
+	    doc/records/model-thd-ss_hot_lv.txt
 
 clean:
 	rm -rf build

@@ -14,7 +14,8 @@ LEVELS   = (0.05, 0.025, 0.0125, 0.00625)
 WINDOW   = 312.5
 
 # order and format of model_params.svh
-PARAMETERS = ("VCM", "VX", "RIN", "RF", "G_DIV", "G_HDC", "INV_A1_CODE0", "INV_A1_CODE3", "INV_A2", "INV_A3", "HOLD_GAIN",
+PARAMETERS = ("VCM", "VX", "RIN", "RF", "G_DIV", "G_HDC", "INV_A1_CODE0", "INV_A1_CODE3", "CURVE_A1_CODE0", "CURVE_A1_CODE3",
+              "INV_A2", "INV_A3", "HOLD_GAIN",
               "TAU_HDC", "TAU_OUT", "VOS_A1", "VOS_A2", "VOS_OUT", "VOUT_MAX", "VOUT_MIN",
               "CH", "CAZ1", "CAZ2", "TEMP", "NOISE_ON", "SEED")
 
@@ -81,6 +82,17 @@ def in_place(place, name, phase, code):
             - (place[f"{name}_{phase}a{code}"] - place[f"vx_{phase}a{code}"]))
 
 
+def curvature(place, code):
+    """S1's error against VX per V^2 of V1 (about VX), from the even part of full scale."""
+    def about_vx(name, level):
+        return place[f"{name}_s{level}{code}"] - place[f"vx_s{level}{code}"]
+
+    spread = (about_vx("v1", "p") ** 2 + about_vx("v1", "m") ** 2) / 2 - about_vx("v1", "z") ** 2
+    if spread < 1e-4:
+        raise MeasureError(f"V1 moved by only {math.sqrt(max(spread, 0)):g} V at full scale, code {code}")
+    return ((about_vx("s1", "p") + about_vx("s1", "m")) / 2 - about_vx("s1", "z")) / spread
+
+
 def parameters(dc, place, temp):
     """Model parameters from the DC runs of the blocks and the run of the path in place."""
     if not dc["g_code0"] > dc["g_code3"] > 0:
@@ -99,6 +111,8 @@ def parameters(dc, place, temp):
     found["INV_A2"] = -sum(ratio(in_place(place, "s2", "s", code), in_place(place, "o", "s", code), "A2") for code in (0, 3)) / 2
     found["INV_A3"] = -sum(ratio(in_place(place, "s3", "r", code), in_place(place, "out", "r", code), "A3") for code in (0, 3)) / 2
     found["HOLD_GAIN"] = sum(ratio(in_place(place, "o", "r", code), in_place(place, "o", "s", code), "hold") for code in (0, 3)) / 2
+    for code in (0, 3):
+        found[f"CURVE_A1_CODE{code}"] = curvature(place, code)
     found["TAU_HDC"] = settling_tau(place["o_before"], place["o_first"], place["o_sb0"])
 
     found |= {"VOS_OUT": dc["vout0"] - dc["vcm"], "VOUT_MAX": dc["vout_max"], "VOUT_MIN": dc["vout_min"],
@@ -109,6 +123,9 @@ def parameters(dc, place, temp):
     for name in ("INV_A1_CODE0", "INV_A1_CODE3", "INV_A2", "INV_A3"):
         if not abs(found[name]) < 0.05:
             raise MeasureError(f"{name} = {found[name]:g}: the op-amp gains less than 20 in place")
+    for name in ("CURVE_A1_CODE0", "CURVE_A1_CODE3"):
+        if not abs(found[name]) < 1.0:
+            raise MeasureError(f"{name} = {found[name]:g} /V: S1 bends by more than V1 does")
     return FIXED | found
 
 
@@ -287,7 +304,9 @@ xd11   vdd 0 pvaz  pbvaz_g phdrv
 xd12   vdd 0 pvazn pbvazn_g phdrv
 
 * the signal path at gain code 0 and, on a second bias mirror, at
-* gain code 3; each input steps 625 ns into the fifth period
+* gain code 3; each input steps 625 ns into the fifth period, then
+* goes to zero, +full scale and -full scale (400 mVpp out) for three
+* periods each
 iibias2 vdd   ibias2 10u
 ribias2 vdd   ibias2 10meg
 xbias2 vdd 0 ibias2 ia ib ic id ie if biasmir
@@ -296,19 +315,21 @@ xvtoi0 vdd 0 vx vcm in0 s20 ib1 ib5 vdd vdd vdd pvaz_g pvazn_g vtoi
 xhdc0  vdd 0 vx s20 s30 ib2 paz_g paz2_g pazn_g ps_g hdc
 xitov0 vdd 0 vx vcm s30 out0 ib3 ib6 itov
 cout0  out0   0      2p
-vin0   in0    vcm    pwl(0 50m 4.625u 50m 4.627u -50m)
+vin0   in0    vcm    pwl(0 50m 4.625u 50m 4.627u -50m 8.625u -50m 8.627u 0 11.625u 0 11.627u 200m
++                            14.625u 200m 14.627u -200m)
 
 xvtoi3 vdd 0 vx vcm in3 s23 ia ie 0 0 0 pbvaz_g pbvazn_g vtoi
 xhdc3  vdd 0 vx s23 s33 ib pbz_g pbz2_g pbzn_g pbs_g hdc
 xitov3 vdd 0 vx vcm s33 out3 ic if itov
 cout3  out3   0      2p
-vin3   in3    vcm    pwl(0 6.25m 4.625u 6.25m 4.627u -6.25m)
+vin3   in3    vcm    pwl(0 6.25m 4.625u 6.25m 4.627u -6.25m 8.625u -6.25m 8.627u 0 11.625u 0 11.627u 25m
++                            14.625u 25m 14.627u -25m)
 
 .control
 set num_threads=1
 save v(vx) v(xvtoi0.xcore.s1) v(xvtoi0.v1) v(s20) v(xhdc0.o) v(s30) v(out0)
 + v(xvtoi3.xcore.s1) v(xvtoi3.v1) v(s23) v(xhdc3.o) v(s33) v(out3)
-tran 2n 7.9u
+tran 2n 17.9u
 {measures}
 .endc
 .end
@@ -316,7 +337,7 @@ tran 2n 7.9u
 
 PLACE_NODES = {"s1": "xvtoi{code}.xcore.s1", "v1": "xvtoi{code}.v1", "s2": "s2{code}", "o": "xhdc{code}.o",
                "s3": "s3{code}", "out": "out{code}", "vx": "vx"}
-PLACE_TIMES = {"a": 3.499e-6, "b": 7.499e-6}
+PLACE_TIMES = {"a": 3.499e-6, "b": 7.499e-6, "z": 11.499e-6, "p": 14.499e-6, "m": 17.499e-6}
 
 
 def place_deck():

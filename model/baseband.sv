@@ -19,6 +19,8 @@ module baseband_model #(
     // design notes 24, 57 and 61) and at the VALID fall (A3)
     parameter real INV_A1_CODE0 = 1.4e-3,
     parameter real INV_A1_CODE3 = 1.0e-3,
+    parameter real CURVE_A1_CODE0 = 0.0,   // 1/V, S1 error per V^2 of V1 at the
+    parameter real CURVE_A1_CODE3 = 0.0,   // window's end (design note 64)
     parameter real INV_A2    = 7.0e-3,
     parameter real INV_A3    = 1.7e-3,
     parameter real HOLD_GAIN = 1.003,      // held O at VALID over O at the window's end
@@ -78,6 +80,8 @@ module baseband_model #(
   // ================================================================
   real k;            // enabled divider units
   real inv_a1;       // 1/A1 with its load at this code
+  real curve_a1;     // S1's bend at this code
+  real bend;         // S1's even-order error
   real v1;           // A1 output about VX
   real vs1, vs2;     // summing nodes about VX
   real o_target;     // A2 output about VX in the sample loop
@@ -114,12 +118,26 @@ module baseband_model #(
   // load is k + 8 units, so 1/A1 runs linearly in k between the two
   // codes measured.
   //   (vin - vs1) / RIN = k G_DIV (vs1 - v1),  vs1 = vos1 - v1 / A1
+  //
+  // A1's loop has not settled at the window's end: after its auto-zero
+  // V1 starts from VX each period and climbs through the divider units,
+  // whose conductance falls towards one end of the swing (thesis
+  // section 2.3, eq. 2-5), so S1 is left further from VX at one sign of
+  // the input than at the other (design note 47). The path run reads
+  // the even part of that error at full scale as CURVE_A1 v1^2, which
+  // leaves the gain between two levels of opposite sign unchanged. The
+  // bend is small, so it is solved by two passes with vos1 + bend.
   always @* begin
     k  = 1.0 + en[1] + 2.0 * en[2] + 4.0 * en[3];
-    inv_a1 = INV_A1_CODE3 + (k - 1.0) / 7.0 * (INV_A1_CODE0 - INV_A1_CODE3);
-    v1 = (-(vin - VCM) / RIN + vos1 * (1.0 / RIN + k * G_DIV))
-         / (k * G_DIV * (1.0 + inv_a1) + inv_a1 / RIN);
-    vs1 = vos1 - v1 * inv_a1;
+    inv_a1   = INV_A1_CODE3 + (k - 1.0) / 7.0 * (INV_A1_CODE0 - INV_A1_CODE3);
+    curve_a1 = CURVE_A1_CODE3 + (k - 1.0) / 7.0 * (CURVE_A1_CODE0 - CURVE_A1_CODE3);
+    bend = 0.0;
+    repeat (3) begin
+      v1 = (-(vin - VCM) / RIN + (vos1 + bend) * (1.0 / RIN + k * G_DIV))
+           / (k * G_DIV * (1.0 + inv_a1) + inv_a1 / RIN);
+      bend = curve_a1 * v1 * v1;
+    end
+    vs1 = vos1 + bend - v1 * inv_a1;
   end
 
   // ================================================================

@@ -91,8 +91,12 @@ def thd_record(binary, params):
     swing = 2 * min(params["VOUT_MAX"] - params["VCM"], params["VCM"] - params["VOUT_MIN"])
     lines = [f"Output swing limit {swing * 1e3:.0f} mVpp about VCM: A3's output limits in the i-to-v run",
              "(VOUT_MAX and VOUT_MIN). The current limits of the SM units are not in the model.",
-             "15.625 kHz, 128 coherent samples after 24; THD of harmonics 2 to 5. The model has no",
-             "device nonlinearity, so below the swing limit THD is the arithmetic floor.",
+             "15.625 kHz, 128 coherent samples after 24; THD of harmonics 2 to 5. The model's one device",
+             "nonlinearity is the even-order error that A1 leaves at S1 as the sample window closes",
+             f"(CURVE_A1_CODE0 = {params.get('CURVE_A1_CODE0', 0.0):.3g} /V, "
+             f"CURVE_A1_CODE3 = {params.get('CURVE_A1_CODE3', 0.0):.3g} /V), so below the swing limit",
+             "THD is its second harmonic alone. The transistor chain's THD at 400 mVpp is in the",
+             "characteristics table of the datasheet, and design note 64 compares the two.",
              "", f"{'code':>4}  {'out mVpp':>8}  {'THD dB':>8}"]
     levels = [0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4, 2.8, 3.2]
     for code in CODES:

@@ -115,6 +115,34 @@ def test_parameters_reject_a_divider_that_does_not_grow():
         model.parameters(dc | {"g_code0": dc["g_code3"] / 2}, place, 27.0)
 
 
+def full_scale(code, s1, v1):
+    """Place values at the zero and full-scale levels, VX at 0.5 V, nodes given about VX as (+FS, -FS, zero)."""
+    place = {}
+    for level, index in (("p", 0), ("m", 1), ("z", 2)):
+        place |= {f"vx_s{level}{code}": 0.5, f"vx_r{level}{code}": 0.5,
+                  f"s1_s{level}{code}": 0.5 + s1[index], f"v1_s{level}{code}": 0.5 + v1[index]}
+    return place
+
+
+def test_curvature_known_answer():
+    # S1 = -0.01 v1 + 0.002 v1^2 about VX, V1 at -0.1, +0.12 and 0.01 V
+    v1 = (-0.1, 0.12, 0.01)
+    s1 = tuple(-0.01 * v + 0.002 * v * v for v in v1)
+    assert model.curvature(full_scale(3, s1, v1), 3) == pytest.approx(0.002)
+
+
+def test_curvature_needs_v1_to_move():
+    with pytest.raises(MeasureError, match="V1 moved"):
+        model.curvature(full_scale(0, (0.0, 0.0, 0.0), (0.001, -0.001, 0.0)), 0)
+
+
+def test_place_deck_reads_every_level():
+    deck = model.place_deck()
+    for name in model.PLACE_NAMES:
+        assert f"model_{name} " in deck
+    assert "17.875u" in deck or "1.7875e-05" in deck
+
+
 def test_params_svh_ends_without_a_comma():
     params = dict.fromkeys(model.PARAMETERS, 1.5) | {"NOISE_ON": 0, "SEED": 3, "RIN": 50e3}
     lines = model.params_svh(params).strip().splitlines()

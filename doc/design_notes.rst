@@ -1087,3 +1087,77 @@ sample started from a held value of the old code and settled over one window onl
 tt parameters of the model bench, time constant 62.6 ns, 0.68 % of a 126 mV step). Reset now
 loads the counter with two, as a code change does, so the first two conversions after release
 are blanked. The bench then read no failures, and the planted enable_edge fault still gave 150.
+
+64. Distortion of the real-number model
+=======================================
+
+The model had no device nonlinearity, and its THD below A3's output limits was the arithmetic
+floor (about -185 dB). Its one nonlinear term is now the even-order error that A1 leaves at S1 as
+the sample window closes. After each auto-zero V1 starts from VX and climbs through the divider
+units, whose current bends with V1 towards pinch-off (thesis section 2.3, eq. 2-3), and note 47
+found the loop least settled at -FS with gain code 3, where one unit carries the Rin current. The
+path run of the model bench now holds the input at zero, +FS and -FS (400 mVpp out) for three
+periods each after its two small levels, and the bench writes CURVE_A1 for codes 0 and 3, S1's
+even part over that of V1 squared. The model runs it linearly in the unit count, as it does 1/A1.
+An even term leaves the gain between two levels of opposite sign unchanged, and the model bench
+read the same worst gain error as before at tt, ss_hot_lv and ff_hot_lv (0.060, 0.058 and
+0.037 dB, ``signoff sim`` of the model bench at commit f16a56a).
+
+The table below gives S1 against VX at the window's end in the path run, with the curvature read
+from the small levels (FS/4) and from full scale.
+
+=========  ====  ======================  ==============  =============  =============
+corner     code  S1 at 0, +FS, -FS (uV)  V1 at +FS, -FS  curve, FS/4    curve, FS
+=========  ====  ======================  ==============  =============  =============
+tt         0     20, 69, -31             -61, 69 mV      6.0e-3 /V      -0.2e-3 /V
+tt         3     8, 47, -40              -61, 69 mV      4.3e-3 /V      -1.0e-3 /V
+ss_hot_lv  0     76, 98, 128             -134, 245 mV    2.8e-3 /V      0.9e-3 /V
+ss_hot_lv  3     70, -1, -199            -134, 228 mV    -5.7e-3 /V     -4.9e-3 /V
+ff_hot_lv  0     -15, 442, -451          -89, 118 mV     0.6e-3 /V      1.0e-3 /V
+ff_hot_lv  3     -42, 407, -653          -87, 113 mV     -8.3e-3 /V     -8.0e-3 /V
+=========  ====  ======================  ==============  =============  =============
+
+At gain code 3 of the two low-voltage corners the two sizes agree within 15 %, so the bend is a
+static property of A1's loop. At tt S1's even part is a few microvolts, and the two sizes differ
+in sign, so the tt curvature is at the resolution of the run and only bounds the term.
+
+The other candidates were not taken. The held node O bends as V1 does (+61 and -54 mV at tt),
+but M2 returns the same bend (thesis section 2.2), so the model keeps O linear. The hdc's time
+constant was not measured for both signs of step, and the SM units' current limit was not read;
+the model's swing limit is still A3's.
+
+The path run's output at the VALID fall was first read as a static HD2 estimate of the path, and
+gave -37 dB at tt. Each level still held about 4 % of the level before it after three periods
+(the zero level read 2.1 mV above VCM after a +48 mV output), which is the memory that A2's
+auto-zero keeps of the held value (note 57) and not distortion. The bench does not report it.
+
+The model's THD at 400 mVpp, 15.625 kHz, is compared below with the transistor chain's (thd bench
+of the signoff run in the characteristics table, schematic with the extracted hdc).
+
+=========  =======================  ============================================
+corner     model, codes 0 and 3     transistors
+=========  =======================  ============================================
+tt         -101.3 and -78.2 dB      -54.3 dB or better at every code
+ss_hot_lv  -76.8 and -50.0 dB       -47.8 to -52.8 dB at codes 0 to 2, -41.7 dB
+                                    at code 3
+=========  =======================  ============================================
+
+The model follows the chain's code dependence, with code 3 at ss_hot_lv the worst by far, and it is
+optimistic everywhere. At ss_hot_lv it reads -65.5 and -56.6 dB at codes 1 and 2, so it lies 4 to 9
+dB below the chain at codes 2 and 3 and 13 dB or more below at codes 0 and 1. At tt its -78.2 dB at
+code 3 is 24 dB below -54.3 dB, the chain's worst figure outside ss_hot_lv. Three parts of the
+chain's distortion are not in it. The odd part of S1's error grows faster than linear (at
+ss_hot_lv, code 3 it is -19 uV at FS/4 and +99 uV at FS), a third harmonic of about -55 dB. S1 also
+settles while the input moves in a tone. Note 47 read -0.80 and +0.52 mV at S1 at the two ends of a
+tone, whose even part alone gives a second harmonic of about -51 dB, and -40 dB from the tone
+itself. The kicks of VX by A1's auto-zero (note 49) act on every code. The records are ``make
+model-thd`` at tt and ``make model-thd MODEL_CORNER=ss_hot_lv`` (commit f16a56a), and ``make model-
+thd-plot`` draws both.
+
+The model-bode record takes the phase against the input as the sample window closes, and the
+gainfreq bench against VIN at the VALID fall, 375 ns later. ``make gainfreq-plot`` therefore moves
+the model's phase by 360 f times 375 ns before drawing it under the bench's points, and at 400 kHz
+the two then differ by 2.6 degrees at code 0 and 0.7 degrees at code 3 (model at tt, commit
+f16a56a, against the gainfreq record of commit eb2a37a). The model's gain at 1 kHz lies 0.07 and
+0.02 dB above the bench's at codes 0 and 3. Above 100 kHz the model's gain falls (-0.34 dB at
+400 kHz, code 0) while the chain's rises (-0.06 dB), a difference that the model does not cover.

@@ -121,12 +121,12 @@ module baseband_model #(
   //
   // A1's loop has not settled at the window's end: after its auto-zero
   // V1 starts from VX each period and climbs through the divider units,
-  // whose conductance falls towards one end of the swing (thesis
-  // section 2.3, eq. 2-5), so S1 is left further from VX at one sign of
+  // whose conductance falls as V1 nears pinch-off (thesis section 2.3,
+  // eqs. 2-3 and 2-5), so S1 is left further from VX at one sign of
   // the input than at the other (design note 47). The path run reads
   // the even part of that error at full scale as CURVE_A1 v1^2, which
   // leaves the gain between two levels of opposite sign unchanged. The
-  // bend is small, so it is solved by two passes with vos1 + bend.
+  // bend is small, so the linear solution is repeated with vos1 + bend.
   always @* begin
     k  = 1.0 + en[1] + 2.0 * en[2] + 4.0 * en[3];
     inv_a1   = INV_A1_CODE3 + (k - 1.0) / 7.0 * (INV_A1_CODE0 - INV_A1_CODE3);

@@ -87,7 +87,7 @@ def main():
 
     points = read_points(options.record)
     model = read_model(options.model) if options.model else None
-    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5.2), dpi=110)
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5.6), dpi=110)
     if model:
         commit, corner, curves = model
         for code, values in curves.items():
@@ -108,7 +108,7 @@ def main():
     phase.set_ylabel("phase at VALID fall (deg)")
     phase.set_xlabel("tone frequency (Hz)")
     made = re.search(r"at commit (\w+)", options.record.read_text())
-    title = ("held-sample gain against VIN. Points: transistors, gainfreq bench"
+    title = ("held-sample gain and phase, both referred to VIN\nPoints: transistors, gainfreq bench"
              + (f" (commit {made[1]})" if made else "") + ", extracted hdc, other blocks schematic"
              + ("\nLines: real-number model, phase moved from the window's close to the VALID fall" if model else ""))
     gain.set_title(title, fontsize=8)

@@ -76,9 +76,11 @@ def main(argv=None):
                       color=f"C{code}", label=f"{corner}, code {code} ({6 * code} dB), commit {commit}")
     axis.axvline(400, color="grey", linewidth=0.7)
     axis.axhline(-45, color="grey", linewidth=0.7, linestyle="--")
+    axis.annotate("THD limit -45 dB at 400 mVpp", (40, -44), fontsize=7, color="grey")
     axis.set_xlabel("output amplitude (mVpp)")
     axis.set_ylabel("THD, harmonics 2 to 5 (dB)")
-    axis.set_title("real-number model in Icarus, 15.625 kHz, parameters from the model bench", fontsize=9)
+    axis.set_title("THD of the real-number model (Icarus), not the transistors; 15.625 kHz,\n"
+                   "parameters from the model bench at each corner", fontsize=9)
     axis.legend(fontsize=6.5)
     axis.grid(alpha=0.3)
     figure.tight_layout()

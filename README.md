@@ -95,9 +95,12 @@ that write their results, misses included, to doc/records/:
 | `make model-thd` | THD of the model against output amplitude up to its swing limit, each gain |
 | `make model-bode` | gain and phase of the model from 1 to 400 kHz, each gain |
 | `make model-sndr` | SNDR of the model over 1024 samples with its sampled kT/C noise on |
+| `make model-thd MODEL_CORNER=ss_hot_lv` | the model's THD at ss_hot_lv, in model-thd-ss_hot_lv.txt |
 
 The model records take their parameters from one model bench run at MODEL_CORNER (tt unless
-set), so each says which corner it stands for.
+set), so each says which corner it stands for. `make model-thd-plot` draws doc/img/model_thd.png
+from the model-thd records at tt and ss_hot_lv, and `make gainfreq-plot` draws the model-bode
+record at codes 0 and 3 under the gainfreq bench's points in doc/img/gainfreq.png.
 
 ## Real-number model
 
@@ -105,11 +108,13 @@ model/baseband.sv is a real-number SystemVerilog model of the stage with its seq
 (module `baseband_model`, the product sequencer inside), for Icarus 13. It computes the gain
 from the resistor strings, the unit counts of the divider and of M1 and M2 (8/k), and the error
 at each summing node that the op-amps leave in place. The hdc sample settles towards the input
-current over the window, and the output clips at the swing limits. The sampled kT/C noise of Ch,
+current over the window, and the output clips at the swing limits. Its one device nonlinearity
+is the even-order error that A1 leaves at S1 as the window closes, read from the path run at zero
+and full scale (design note 64), so its THD is a second harmonic alone. The sampled kT/C noise of Ch,
 CAZ1 and CAZ2 can be switched on (NOISE_ON, SEED). Its parameters come from one generated file,
 model_params.svh, which the model bench writes for each corner from short runs of the blocks:
 the divider cell alone, Rin, M1, Rf and the swing from DC and AC runs, and 1/A of A1, A2 and A3,
-the hold step and the hdc time constant from a run of the signal path with pulse phases. The
+the hold step, S1's bend and the hdc time constant from a run of the signal path with pulse phases. The
 bench then compares the model's gain of each code with a transistor run of the whole chain
 (two DC levels a code), and the row model_gain holds the worst difference at 0.2 dB. Design note
 62 gives the reasons for the parameter runs. model/nominal_params.svh serves runs without a

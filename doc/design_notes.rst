@@ -1034,3 +1034,97 @@ the plot script.
 The gain-frequency fit first took the source's amplitude as its input and read 0 dB at 1 kHz as
 -0.39 dB, of which the 1 kohm source resistance against the 50 kohm Rin takes 0.17 dB. The fit
 now takes the tone of VIN at the same held-sample times, which reads -0.21 dB.
+
+62. Supply rejection at 100 kHz
+===============================
+
+``make psrr`` (commit 33977c0, extracted hdc) read the tone at VOUT against VCM as 460 uV and
+309 uV at 10 kHz and 4.52 mV and 2.60 mV at 100 kHz, gain codes 0 and 3, for 10 mV on VDD. The
+residue led VDD by about 90 degrees and rose 20 dB per decade. The cells are unchanged at commit
+78ed0e3, where ``signoff sim signoff/baseband.toml psrr --corner tt --at gcode=0 --at
+ftone=100000`` (extracted hdc) read 4.52 mV again. Unless named otherwise, every figure below
+comes from copies of that run folder (schematic chain, extracted hdc, tt, code 0, 100 kHz),
+simulated over two tone periods from 20 us and read by the bench's own post step. In each copy a
+second, clean supply feeds every block but the group named, which keeps the tone. These split
+supplies are diagnostic only. The phase is that of the output tone against the VDD tone at the
+held samples.
+
+The output tone with the tone on one group at a time is listed below.
+
+========================================================  ==============  ==============
+Group with the tone                                       Output          Phase
+========================================================  ==============  ==============
+whole supply (the bench)                                  4.52 mV         +87 deg
+A2, whole op-amp (drawn)                                  12.61 mV        +79 deg
+A2, n-well of the input pair alone                        12.48 mV        +79 deg
+everything except A2's input-pair n-well                  8.07 mV         -106 deg
+vcmdiv                                                    9.34 mV         -141 deg
+vxdiv                                                     4.96 mV         -14 deg
+A1, whole op-amp                                          3.49 mV         -117 deg
+DC sink of itov, of vtoi                                  1.33, 1.23 mV   +51, +45 deg
+hdc wiring capacitance to VDD (extracted) and dummies     0.37 mV
+SM unit gates of hdc, of vtoi (with the divider)          0.04, 0.13 mV
+phase drivers, enable drivers                             0.10, 0.13 mV
+hdc's two inverters                                       0.09 mV
+A3, IBIAS source                                          0.05, 0.02 mV
+========================================================  ==============  ==============
+
+The fourteen single-group copies add as phasors to 4.52 mV at +87 degrees, so the split is
+linear. Alone, vxdiv or vcmdiv moves VX or VCM without the other, and the DC sinks carry
+VCM - VX to the output. With the whole supply VX follows 0.468 of the tone and VCM 0.507.
+
+The path is the n-well of the auto-zeroed op-amps' input pairs. The lvt pair sits in weak
+inversion with its well on VDD, where the gate couples to the body. One 200/2 um side at
+12.5 uA with its gate at 0.57 V reads cgb 0.50 pF and cgs 0.35 pF with gmbs/gm 0.19 (operating
+point of the kit device at tt). The tail moves with the well by gmbs/gm, so the well reaches
+the gate through Cp = 0.50 + 0.35 x 0.19 = 0.57 pF. After A2's
+auto-zero ends at 125 ns, X floats and the loop holds it at VX. A change of VDD - VX then puts
+Cp times that change onto CAZ (2.1 pF) during the sample, and onto CAZ and Ch (0.53 pF) in series
+during the hold. O therefore moves against VX by Cp/CAZ times the change from 125 to 500 ns
+plus Cp (1/CAZ + 1/Ch) times the change from 500 to 875 ns. A1's X1 floats in the same way from
+687.5 ns, and the error on CAZ1 (2.9 pF) at the sample 812.5 ns later moves S1. The error is a
+difference of VDD across a fixed window, which is why it grows with frequency and leads.
+
+At 100 kHz, with VDD - VX carrying 0.532 of the 10 mV tone, O moves by 0.57 pF x 0.532 x
+0.665/pF x 10 mV = 2.0 mV at the VALID fall (0.17 of the tone during the hold alone), and M2
+into Rf turns that into 2.0 mV x 50 kohm x 66 uS = 6.7 mV at +81 degrees. S1 moves by
+0.57/2.9 x 0.532 x 0.505 x 10 mV = 0.53 mV, which reaches VOUT through the output units and
+Rin as (g_o + g_o/(g_d Rin)) Rf, 4 times at code 0 and 11 times at code 3, so 2.1 mV at
+-118 degrees. The two add to 4.7 mV at +89 degrees at code 0 (4.52 mV at +87 measured) and to
+2.2 mV at code 3 (2.60 mV measured).
+
+The fix is to tie each input pair's n-well to its common source, so that the well follows the
+input common mode (VX) instead of VDD. The copies below tie the pair's body to the tail in all
+four op-amps, A2's drawn pair included. They are diagnostic, and their op-amp is not the drawn
+one.
+
+The output tone with the pairs' wells on VDD and on their tail is listed below.
+
+================================  ==============  ==============  ==============
+Copy                              Wells on VDD    Wells on tail   Change
+================================  ==============  ==============  ==============
+tt, code 0, 100 kHz               4.52 mV         0.28 mV         -24 dB
+tt, code 3, 100 kHz               2.60 mV         1.48 mV         -4.9 dB
+tt, code 0, 10 kHz                460 uV          10.8 uV         -32.6 dB
+ss_hot_lv, code 0, 100 kHz        2.43 mV         0.23 mV         -20 dB
+================================  ==============  ==============  ==============
+
+The tt figures with the wells on VDD at code 3 and at 10 kHz are those of ``make psrr``, and the
+10 kHz copy runs the bench's own single period. The ss_hot_lv pair are copies of ``signoff sim``
+of the same bench at ss_hot_lv (commit 78ed0e3, extracted hdc), which read 2.42 mV over its four
+periods.
+
+At code 3 the copy with the wells on the tail keeps 1.48 mV (34.6 dB input-referred). Split
+once more, the DC sink of vtoi alone gives 7.43 mV at +54 degrees there and everything else
+6.20 mV at -119 degrees, so the sink's own supply path, which enters at the input and is
+multiplied by the gain, is what is left. Its mechanism inside the sink was not found.
+
+Two other changes were tried and made it worse. VX's 8.2 pF moved from VSS to VDD gave
+6.46 mV, because VCM - VX then carries 0.19 of the tone into both DC sinks. On top of the op-amp
+change, the DC sinks' pair wells tied to their own tail gave 1.58 mV at code 0 and 5.42 mV at
+code 3.
+
+The op-amp change was not made. The op-amp cell is also the schematic of A2, which is drawn in
+hdc, so the pair needs its own n-well tied to the tail in the drawing and a new LVS match. When
+it is made, the well's capacitance to the substrate loads the tail node, and the loop-gain,
+settling, THD and offset rows must be run again, because the pair loses its body effect.

@@ -66,7 +66,7 @@ The pins of the stage with its sequencer are listed below.
 | CLK | input | 8 MHz, both edges used |
 | RST_N | input | low holds the auto-zeroed op-amps in auto-zero |
 | G[1:0] | input | gain code 0 to 3 (0, 6, 12, 18 dB), taken at 500 ns of a period |
-| VALID | output | the ADC samples VOUT on its falling edge; low for the two conversions after a gain change |
+| VALID | output | the ADC samples VOUT on its falling edge; low for the two conversions after a gain change or reset |
 
 ## Use
 
@@ -92,6 +92,9 @@ that write their results, misses included, to doc/records/:
 | `make gain-mismatch` | gain of each code against 2^code, 30 mismatch samples |
 | `make vtoi-mismatch` | input offset of the v-to-i converter alone, 30 mismatch samples |
 | `make offset-rs` | input offset with Rs = 1 kohm and Rs = 0 |
+| `make psrr` | supply rejection of a 10 mV tone on VDD at 10 kHz and 100 kHz, gain codes 0 and 3, tt |
+| `make gainfreq` | gain and phase of the transistor stage from 1 kHz to 400 kHz, gain codes 0 and 3, tt |
+| `make plots` | the datasheet's timing diagram, gain-change, settling, loop-gain and gain-frequency plots |
 | `make model-thd` | THD of the model against output amplitude up to its swing limit, each gain |
 | `make model-bode` | gain and phase of the model from 1 to 400 kHz, each gain |
 | `make model-sndr` | SNDR of the model over 1024 samples with its sampled kT/C noise on |
@@ -119,6 +122,15 @@ bench then compares the model's gain of each code with a transistor run of the w
 (two DC levels a code), and the row model_gain holds the worst difference at 0.2 dB. Design note
 62 gives the reasons for the parameter runs. model/nominal_params.svh serves runs without a
 corner.
+
+## Sequencer benches and flow
+
+The sequencer has three command benches, each run once because no analog corner bears on it:
+`make logic-bench` runs the self-checking Icarus bench around the model at its nominal
+parameters and the reset test (rows logic_bench and logic_reset), and `make flow` (flow/run.sh)
+takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd, then times the routed
+database at ss_n40C_1v40 and ff_100C_1v95 with a 5 % derate (rows flow_slack and
+flow_violations). The flow's own LVS step fails as installed and is not run.
 
 ## Drawn cell
 
@@ -148,7 +160,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 of SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything unmet is on the pending
 list, signoff/pending), ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, the
 SKY130 kit under $PDK_ROOT, Python 3 with numpy, pytest and the klayout module, Magic and
-Netgen for the drawn cell's checks, and matplotlib for `make demo`.
+Netgen for the drawn cell's checks, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts
+under $FLOW_HOME for the sequencer's flow, and matplotlib for `make demo`.
 `make test` installs the Python packages, and .ci/run fails when a tool is missing.
 
 ## Layout of the repository

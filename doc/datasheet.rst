@@ -17,7 +17,8 @@ auto-zeroed half-delay cell (A2, Ch, CAZ and SM units M1 and M2) and an i-to-v c
 Rf). The gain is G = -(Rf/Rin)(8/k) with Rf = Rin = 50 kohm and k = 8, 4, 2, 1 divider units
 for gain codes 0 to 3. The input's DC current, (VCM-VX)/Rin, is supplied into VIN and removed at
 the summing node by copies of one replica current, so the driver carries no DC. The phase
-sequencer is synthesisable SystemVerilog.
+sequencer is synthesisable SystemVerilog, and a real-number SystemVerilog model of the stage with
+its sequencer (section 11) serves system simulation.
 
 2. Pins
 =======
@@ -59,6 +60,13 @@ Window (ns)     Closed               Action
 750 - 875       (VALID high)         VOUT valid
 ==============  ===================  ==================================================
 
+The timing diagram below is drawn from a transistor run of the whole stage at tt, gain code 0,
+with a 62.5 kHz input (``make timing-plot``, commit e2da635, hdc extracted, every other block a
+schematic; scripts/plot_timing.py). The traces are the switch gates after the phase drivers.
+
+.. image:: img/timing.png
+   :width: 600
+
 The ADC may sample VOUT on the falling edge of VALID, which is where every testbench samples
 it. VOUT is destroyed by the auto-zero that starts 125 ns later. A held sample corresponds to
 the input at the end of the sample window of the same period (500 ns), inverted and scaled by G.
@@ -71,11 +79,10 @@ code. The first sample with the new code still carries part of the change (1.6 %
 at ss_hot_lv, schematic with extracted hdc, design note 59), so VALID stays low for both
 conversions. Every conversion that VALID marks
 therefore belongs wholly to one code and has settled on it, and the first marked one with a new
-code comes two periods after the code is taken.
+code comes two periods after the code is taken. Reset blanks the first two conversions after its
+release in the same way, because the held value on Ch is left from before the reset.
 
-VCM sources about 14 uA into the stage's own replica resistors and may carry up to 2 pF of
-external capacitance. Its buffer's phase margin is shown at no external load and at 2 pF, and the
-whole-stage transient and noise testbenches load VCM with 2 pF.
+The VCM pin and its load range are described in section 9.
 
 4. Characteristics
 ==================
@@ -95,9 +102,8 @@ The rows missed in that run are THD at ss_hot_lv and 18 dB (-41.7 dB, with -47.8
 the other gains there) and settling at ff_hot (0.684 %) and tt (0.464 %). They stand on the
 pending list with their design notes.
 
-The noise row, when run, is an estimate from a .noise analysis of the stage frozen in its sample
-state. It omits sampled and aliased noise, and it keeps the flicker noise of A1 and A2 that their
-auto-zero removes in operation, so it is not a measurement of the sampled stage.
+The noise row is a stretch row and an estimate from a .noise analysis, which section 8 sets
+beside the sampled terms of the model.
 
 5. Offsets and matching
 =======================
@@ -151,8 +157,224 @@ gain control should discard that many conversions after an overload. With the cl
 held value rests on Ch alone and droops with the junction leakage of its switches, so VALID has
 meaning only while the clock runs.
 
-7. Layout
-=========
+The gain changes of the gain-change testbench at tt are drawn below: a DC input of +25 mV, codes
+0, 3, 1, 2 and 0, each changed at a different point of a period (``make gainstep-plot``, commit
+e2da635, hdc extracted, every other block a schematic; scripts/plot_gainstep.py). The conversion
+after each change that VALID marks is within 0.056 % of full scale of the settled output there.
+
+.. image:: img/gainstep.png
+   :width: 600
+
+7. Supply rejection
+===================
+
+Supply rejection is taken from transients of the whole stage at tt with VIN held at VCM through
+1 kohm and a 10 mV sine in series with the supply. The tone at VOUT - VCM is read from the held
+samples at VALID's falling edge over whole tone periods, so the sampling is part of the figure
+(``make psrr``, commit 33977c0, hdc extracted, every other block a schematic). The results are
+given below.
+
+==========  =========  ===============  ================  ====================
+Tone        Gain code  Output tone      PSRR at VOUT      PSRR, input-referred
+==========  =========  ===============  ================  ====================
+10 kHz      0          460 uV           26.7 dB           26.7 dB
+10 kHz      3          309 uV           30.2 dB           48.3 dB
+100 kHz     0          4.52 mV          6.9 dB            6.9 dB
+100 kHz     3          2.60 mV          11.7 dB           29.8 dB
+==========  =========  ===============  ================  ====================
+
+The output residue leads the supply by about 90 degrees and rises by 20 dB a decade, so it
+behaves as a derivative of VDD with a time constant of about 0.73 us. It hardly changes with the
+gain code at the output. The path is the n-well of the input pairs of the two auto-zeroed
+op-amps, A2 and A1, which sits on VDD. After each auto-zero the floating input node takes the
+supply's change through the pair's gate-to-body coupling, about 0.57 pF a side, so the error is
+the change of VDD over a fixed window (design note 65). Diagnostic copies with each pair's well
+tied to its common source read 0.28 mV instead of 4.52 mV at code 0 and 100 kHz. That change
+needs a well of its own for the drawn pair of A2 and has not been made, so a supply for this
+stage must be filtered until its ripple above a few kHz stays well below the ADC's step.
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
+given in two parts, each for what it includes.
+
+The continuous-time estimate is a .noise analysis of the whole stage frozen in its sample state,
+gain code 3, integrated from 10 Hz to 100 kHz and referred to the input (row noise_stretch, a
+stretch row of the specification). It omits sampled and aliased noise, and it keeps the flicker
+noise of A1 and A2 that their auto-zero removes in operation. It reads 41.6 to 55.9 uV, worst at
+ff_hot (section 4).
+
+The sampled kT/C noise of Ch, CAZ2 and CAZ1 is a term of the real-number model, drawn each time
+its switch opens (section 11). With those terms on and nothing else noisy, the model at the tt
+parameters of the model testbench gives an SNDR of 50.3, 50.0, 49.3 and 47.8 dB at gain codes 0
+to 3 for 400 mVpp out over 1024 samples (``make model-sndr``, commit f16a56a). That is 0.43 mV
+rms at VOUT at 0 dB and 0.58 mV rms at 18 dB, or 73 uV rms referred to the input at 18 dB. The
+sampling folds it into 0 to 500 kHz, so about 33 uV rms of it falls in a 100 kHz band. Ch
+(0.53 pF) sets most of it. The two parts leave out each other's terms and add as powers, to
+about 65 uV rms in 100 kHz at 18 dB with the worst .noise figure. That sum is an estimate from
+two estimates, not a measurement of the sampled stage.
+
+9. VCM pin
+==========
+
+VCM is VDD/2 from a buffered divider. It sources about 14 uA into the stage's own replica
+resistors, and it is specified for 0 to 2 pF of external capacitance, which the loop-gain
+testbench takes as 1 fF and 2 pF. Every whole-stage transient and noise testbench loads VCM with
+2 pF. The buffer's loop gain at both ends of that range is drawn on the right of the loop-gain
+figure of section 10: its phase margin is 92.4 and 79.8 degrees at tt, and 81.2 and 69.8
+degrees at ss_hot_lv, for 1 fF and 2 pF (``make loopgain-plot``, commit 4abe88c, schematic, gain
+code 0). A load above 2 pF has not been simulated.
+
+10. Dynamic behaviour
+=====================
+
+The half-delay cell's output settling after a step of each sign at tt is drawn below, with the
+0.4 % band of the settling row about the reference (``make settling-plot``, commit 4abe88c, hdc
+extracted; scripts/plot_settling.py). Both steps end 0.46 % from the reference, so the row is
+missed at tt, as section 4 states.
+
+.. image:: img/settling.png
+   :width: 600
+
+The loop gain of A2 in hdc in its sample, hold and auto-zero states at tt and ss_hot_lv is drawn
+below, from Tian probes in the loop-gain testbench (``make loopgain-plot``, commit 4abe88c,
+schematic, gain code 0; scripts/plot_loopgain.py). The least phase margin is 57.2 degrees in
+the sample state at ss_hot_lv, with unity gain at 4.2 MHz.
+
+.. image:: img/loopgain.png
+   :width: 700
+
+The gain and phase against frequency are drawn below, both referred to VIN. The lines are the
+model at tt (``make model-bode``, commit f16a56a), with its phase moved from the end of the
+sample window to VALID's falling edge. The points are transistor runs of the whole stage at tt
+(``make gainfreq``, commit eb2a37a, hdc extracted, every other block a schematic). The gain
+agrees within 0.07 dB at 1 kHz. Above 100 kHz the model's gain falls to -0.34 dB at 400 kHz
+while the transistors' rises to -0.06 dB, which the model does not cover. The phase agrees
+within 2.6 degrees and is a delay of about 0.42 us from the end of the sample window to
+VALID's falling edge.
+
+.. image:: img/gainfreq.png
+   :width: 600
+
+11. Real-number model
+=====================
+
+model/baseband.sv is a real-number SystemVerilog model of the stage with its sequencer, for a
+receiver's system simulation in Icarus 13 or another simulator with real ports. Its module is
+``baseband_model``, and it runs the product sequencer inside, so VALID and the blanking after a
+gain change or reset are those of the circuit. Its ports are listed below.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+clk        input      CLK, 8 MHz, both edges used
+rst_n      input      RST_N
+gain[1:0]  input      G[1:0]
+vin        input      real, VIN in volts; the signal is vin - VCM
+vout       output     real, VOUT in volts, about the parameter VCM
+valid      output     VALID
+=========  =========  ==========================================================
+
+Each equation of the model names the thesis section or design note that it comes from. The
+gain is the ratio of the resistor strings and of the unit counts (8/k for the divider, 8/8 for M1
+and M2), with the error that each op-amp leaves at its summing node in place (thesis sections
+2.4, 3.6.4 and 4.3). Each hdc sample settles to the input current with one time constant from
+the previous held value, and the held value moves by the hold step at the end of the window.
+A1's even-order error at S1 as the window closes is the one device nonlinearity (design note
+64). The held offsets of A1 and A2 and the unzeroed output offset are parameters, and VOUT clips
+at A3's output limits. The kT/C noise of Ch, CAZ2 and CAZ1 is drawn, with a seed, when each
+switch opens (NOISE_ON, SEED).
+
+The parameters come from one file, model_params.svh, which is included in the instance's
+parameter list. The model testbench of the specification (``model`` in signoff/baseband.toml,
+measure/model.py) writes it at each corner from short runs of the blocks through the
+sign-off netlists: the divider cell alone at two codes, Rin, one M1 unit, Rf and the swing from
+DC and AC runs, and 1/A of A1, A2 and A3, the hold step, S1's bend and the hdc time constant
+from a run of the signal path with the stage's own phase drivers. The gain ratios are never
+taken from the end-to-end gain, so a slip in one unit moves the transistors and not the model,
+which is how the planted fault output_unit_length is caught. model/nominal_params.svh is the
+file of the tt run and serves runs without a corner.
+
+The testbench then runs the model and a transistor run of the whole stage with two DC levels
+at each gain code, and prints the worst difference of gain in dB. The results of
+``signoff run signoff/baseband.toml`` of commit 69a04c8 in .ci/run on a clean clone (hdc extracted, every other block a schematic) are given below.
+
+==========  ==================  ==================  ==================  ==================  =========
+Corner      Code 0 model,       Code 1              Code 2              Code 3              Worst
+            transistors                                                                     (dB)
+==========  ==================  ==================  ==================  ==================  =========
+tt          -0.9835, -0.9790    -1.9668, -1.9573    -3.9320, -3.9104    -7.8573, -7.8031    0.060
+ss_cold     -0.9827, -0.9789    -1.9629, -1.9552    -3.9172, -3.9017    -7.8010, -7.7689    0.036
+ff_hot      -0.9857, -0.9768    -1.9718, -1.9578    -3.9435, -3.9108    -7.8850, -7.7995    0.095
+ss_hot_lv   -0.9967, -0.9928    -1.9947, -1.9927    -3.9933, -3.9849    -8.0013, -7.9482    0.058
+ff_hot_lv   -0.9794, -0.9752    -1.9525, -1.9490    -3.8830, -3.8793    -7.6828, -7.6703    0.037
+==========  ==================  ==================  ==================  ==================  =========
+
+The model reads 0.04 to 0.10 dB above the transistors, within the 0.2 dB of row model_gain at
+every corner.
+
+The model's records, each from the parameters of one corner, are listed below.
+
+==========================  ==================================================  ===================
+Record                      Result                                              Run
+==========================  ==================================================  ===================
+THD against amplitude,      at 400 mVpp, -101 dB (0 dB) to -78 dB (18 dB) at    ``make model-thd``,
+each gain                   tt; -76.8, -65.5, -56.6 and -50.0 dB at codes 0 to  commit f16a56a, tt
+                            3 at ss_hot_lv; the swing ends at A3's output       and ss_hot_lv
+                            limits, 1.41 Vpp at tt
+Gain and phase, 1 to 400    -0.14 dB at 1 kHz to -0.34 dB at 400 kHz (0 dB)     ``make model-bode``,
+kHz, each gain                                                                  commit f16a56a, tt
+SNDR, 1024 samples, kT/C    50.3, 50.0, 49.3, 47.8 dB at codes 0 to 3,          ``make model-sndr``,
+noise on                    400 mVpp out                                        commit f16a56a, tt
+==========================  ==================================================  ===================
+
+The model's THD is optimistic. The transistors read -54 dB or better at every corner but
+ss_hot_lv and -41.7 to -52.8 dB there, 4 to 9 dB below the model at codes 2 and 3 and more at
+codes 0 and 1. The model leaves out the third harmonic of S1's odd error, S1 still settling
+while a tone moves, and the kicks on VX (design note 64), and it has no current limit of the SM
+units. Its THD curve is drawn below (``make model-thd-plot``; scripts/plot_model_thd.py).
+
+.. image:: img/model_thd.png
+   :width: 600
+
+12. Sequencer
+=============
+
+The sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog with one input vector
+{RST_N, G[1:0]} beside CLK and one output vector of the nine phase and enable lines and VALID.
+Rising-edge and falling-edge flops share the 8 MHz clock, and PS is the AND of one flop from each
+bank, which cannot glitch because at most one of the two moves at any edge. Reset is
+asynchronous on assertion and released through two flops on rising edges.
+
+Three testbenches judge it, each a row of the specification at one corner because no analog
+corner bears on them. Their results from ``signoff run signoff/baseband.toml`` of commit
+69a04c8 in .ci/run on a clean clone are given below. The least slack is the fast corner's hold
+(removal) check on the internal reset; setup slack is 26.2 ns at the slow corner.
+
+================================  ==============================================  ==========
+Testbench                         What it checks                                  Result
+================================  ==============================================  ==========
+Self-checking bench (Icarus,      every window of the timing table, break before  0 failures
+around the model at its nominal   make, the code taken only at 500 ns, VALID
+parameters)                       over settled conversions only, reset in each
+                                  half cycle, CLK stopped in each half cycle,
+                                  VOUT against -G VIN (DC and a 4 kHz sine)
+Reset test (Icarus)               unknown outputs after reset asserted in each    0 unknown
+                                  half cycle, running and from power-up
+Stock OpenROAD flow, sky130hd     worst setup and hold slack at ss_n40C_1v40 and  0.354 ns
+                                  ff_100C_1v95, 5 % derate
+                                  routing, DRC and antenna violations             0
+================================  ==============================================  ==========
+
+The flow (flow/run.sh) synthesises the sequencer with read_slang, places and routes it on an
+80 by 80 um die, and times the final database with its extracted parasitics in OpenSTA. The
+gain pins and RST_N are constrained to arrive a quarter period after the clock edge, as from
+receiver logic on the same clock. The flow's own LVS step is not run, because it fails as
+installed.
+
+13. Layout
+==========
 
 The half-delay cell with A2 is drawn by a klayout.db script. The input pair and its mirror are
 in common centroid with dummies, the M1 and M2 units interleave in one array with dummy ends, and

@@ -25,10 +25,9 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 The chain carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
 bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
-85d8560 in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
-configurations included, took 23 min 20 s. Rows that miss stand on the pending list with their
-figures, so `signoff run` ends in SIGNOFF OPEN; the model, the logic benches and the flow are not
-built yet.
+69a04c8 in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
+configurations included, took 32 min 53 s, three minutes over the 30 minutes aimed at (the faults phase runs the model bench at five corners two at a time). Rows that miss stand on the pending list with their
+figures, so `signoff run` ends in SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,8 +39,13 @@ built yet.
 | hdc settling in one half period, extracted | at most 0.4 % | 0.684 % | ff_hot (0.464 % tt) | missed |
 | supply current at tt | at most 400 uA | 356.3 uA | tt | met |
 | power-up to valid output | at most 20 us | 13.25 us | ss_hot_lv | met |
-| conversion after a gain change (project row) | at most 0.4 % | 0.27 % | ss_hot_lv | met |
 | phase margin, each instance, each gain | at least 55 deg | 56.7 deg | ss_hot_lv, 12 dB | met |
+| model gain against transistors, each step | at most 0.2 dB | 0.095 dB | ff_hot | met |
+| sequencer self-checking bench, failures | 0 | 0 | one run | met |
+| reset test, unknown outputs | 0 | 0 | one run | met |
+| sequencer flow, worst slack at slow and fast corners | at least 0 ns | 0.354 ns | fast, hold | met |
+| sequencer flow, routing, DRC and antenna violations | 0 | 0 | one run | met |
+| conversion after a gain change (project row) | at most 0.4 % | 0.27 % | ss_hot_lv | met |
 | phase margin at ss, -40 C, 1.95 V (project row) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
 
 THD misses only at ss_hot_lv and 18 dB; the other gains there read -47.8 to -52.8 dB, and every
@@ -145,7 +149,7 @@ signoff/hdc.toml checks the drawing with the kit's KLayout deck and Magic's full
 it to the schematic, extracts its capacitance and runs the settling row on the extraction at the
 five corners; the chain benches of signoff/baseband.toml simulate the same extraction.
 
-With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 85d8560 in `.ci/run`
+With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 69a04c8 in `.ci/run`
 found no DRC violation and an LVS match, and its planted layout fault was caught. The settling
 error of the extracted cell is 0.464, 0.035, 0.684, 0.394 and 0.188 % at tt, ss_cold, ff_hot,
 ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at tt and ff_hot.

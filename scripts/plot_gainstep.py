@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.command import MeasureError  # noqa: E402
+from plotting import run, save  # noqa: E402
 from measure.waveform import crossings, read, sample  # noqa: E402
 
 # gain pins of the gainstep bench: time of each change and the new code
@@ -58,13 +59,8 @@ def main():
     axis.legend(loc="lower right", fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    options.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png)
+    save(figure, options.png)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"plot_gainstep.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, __file__)

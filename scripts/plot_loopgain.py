@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.command import MeasureError  # noqa: E402
+from plotting import run, save  # noqa: E402
 from measure.margin import loop_gain, phase_margin  # noqa: E402
 from measure.waveform import read  # noqa: E402
 
@@ -72,13 +73,8 @@ def main():
     axes[0, 1].set_title("VCM buffer, both ends of the pin's load", fontsize=9)
     figure.suptitle("loop gain T from Tian probes, schematic, gain code 0", fontsize=9)
     figure.tight_layout()
-    options.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png)
+    save(figure, options.png)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"plot_loopgain.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, __file__)

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.command import MeasureError  # noqa: E402
+from plotting import run, save  # noqa: E402
 from measure.settling import references, settle_percent, windows  # noqa: E402
 from measure.waveform import read, sample  # noqa: E402
 
@@ -64,13 +65,8 @@ def main():
     figure.suptitle("hdc held node in the first sample window after a full-scale step, tt, extracted hdc",
                     fontsize=9)
     figure.tight_layout()
-    options.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png)
+    save(figure, options.png)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"plot_settling.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, __file__)

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.command import MeasureError  # noqa: E402
+from plotting import run, save  # noqa: E402
 from measure.waveform import crossings, read  # noqa: E402
 
 PERIOD = 1e-6
@@ -87,13 +88,8 @@ def main():
 
     figure.tight_layout()
     figure.subplots_adjust(left=0.2)
-    options.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png)
+    save(figure, options.png)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"plot_timing.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, __file__)

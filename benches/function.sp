@@ -12,7 +12,7 @@ rs     vsrc   vin    1k
 .control
 set num_threads=1
 save v(vin) v(vcm) v(vout) v(ps) v(valid)
-tran 2n 26u
+tran 2n 23.4u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(vin) v(vcm) v(vout) v(ps) v(valid)

@@ -13,7 +13,7 @@ rs     vsrc   vin    {rs}
 .control
 set num_threads=1
 save v(vin) v(vcm) v(vout) v(ps) v(valid)
-tran 2n 24u
+tran 2n 20.4u
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(vin) v(vcm) v(vout) v(ps) v(valid)

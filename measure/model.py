@@ -380,22 +380,22 @@ xdut   vdd 0 vin vout vcm ibias paz1 paz2 pazn ps pvaz pvazn en1 en2 en3 baseban
 cload  vout   0      2p
 cvcm   vcm    0      2p
 
-* Codes 0 to 3 for 10 us each, +level for 5 us then -level; pins and
+* Codes 0 to 3 for 8 us each, +level for 4 us then -level; pins and
 * input change 625 ns into a period, each level read at the VALID fall
-* 4.25 us later
+* 3.25 us later, the first conversion that VALID marks after a change
 .param edge = 2n
-vg1    g1     0      pwl(0 0  25u 0  {{25u+edge}} {{vdd}})
-vg0    g0     0      pwl(0 0  15u 0  {{15u+edge}} {{vdd}}  25u {{vdd}}  {{25u+edge}} 0  35u 0  {{35u+edge}} {{vdd}})
+vg1    g1     0      pwl(0 0  22u 0  {{22u+edge}} {{vdd}})
+vg0    g0     0      pwl(0 0  14u 0  {{14u+edge}} {{vdd}}  22u {{vdd}}  {{22u+edge}} 0  30u 0  {{30u+edge}} {{vdd}})
 vsig   vsrc   vcm    pwl(0 {l0}     10u {l0}     {{10u+edge}} {m0}
-+                            15u {m0}    {{15u+edge}} {l1}    20u {l1}    {{20u+edge}} {m1}
-+                            25u {m1}    {{25u+edge}} {l2}    30u {l2}    {{30u+edge}} {m2}
-+                            35u {m2}    {{35u+edge}} {l3}    40u {l3}    {{40u+edge}} {m3})
++                            14u {m0}    {{14u+edge}} {l1}    18u {l1}    {{18u+edge}} {m1}
++                            22u {m1}    {{22u+edge}} {l2}    26u {l2}    {{26u+edge}} {m2}
++                            30u {m2}    {{30u+edge}} {l3}    34u {l3}    {{34u+edge}} {m3})
 rs     vsrc   vin    1k
 
 .control
 set num_threads=1
 save v(vin) v(vout) v(valid)
-tran 2n 44.3u
+tran 2n 37.3u
 {measures}
 .endc
 .end
@@ -405,8 +405,8 @@ tran 2n 44.3u
 def chain_deck():
     measures = []
     for code in CODES:
-        plus = 9.25e-6 + code * 10e-6
-        minus = plus + 5e-6
+        plus = 9.25e-6 + code * 8e-6
+        minus = plus + 4e-6
         measures += [f"meas tran chain_out_plus_{code} find v(vout) at={plus:.6g}",
                      f"meas tran chain_out_minus_{code} find v(vout) at={minus:.6g}",
                      f"meas tran chain_in_plus_{code} find v(vin) at={plus - 0.05e-6:.6g}",
@@ -431,19 +431,28 @@ def chain_gains(found, vdd):
 # ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
-def spice(name, text):
+def start_spice(name, text):
     folder = run_file("")
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish_spice(name, process):
+    folder = run_file("")
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    output, _ = process.communicate()
     log.write_text(output)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice ended with {done.returncode} on {deck}; see {log}")
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice ended with {process.returncode} on {deck}; see {log}")
     if failures := spice_failures(output):
         raise MeasureError(f"ngspice on {deck}: {failures[0]}; see {log}")
     return output
+
+
+def spice(name, text):
+    return finish_spice(name, start_spice(name, text))
 
 
 def model_gains(folder):
@@ -472,20 +481,27 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(target)
 
-    # parameters
-    dc = values(spice("model_dc", preamble("model parameters: DC runs of the blocks", ("vtoi", "hdc", "itov", "vcmdiv")) + DC_DECK),
-                DC_NAMES, "model")
-    place = values(spice("model_place", preamble("model parameters: the path in place at codes 0 and 3", ("vtoi", "hdc", "itov", "vcmdiv"))
-                         + place_deck()), PLACE_NAMES, "model")
-    params = parameters(dc, place, temp)
-    (folder / "model_params.svh").write_text(params_svh(params))
-
-    # model and transistors
-    model = model_gains(folder)
+    # The chain run needs no parameter, so it runs beside the block runs
+    # as a second single-threaded ngspice.
     chain_text = preamble("model bench: chain gain of each code from two DC levels", ("vtoi", "hdc", "itov", "vcmdiv", "baseband"))
-    chain = chain_gains(values(spice("model_chain", chain_text.replace("xvx    vdd 0 vx vxdiv\n", "").replace(
-        "xbias  vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 biasmir\n", "").replace("xvcm   vdd 0 ib4 vcm vcmdiv\n", "") + chain_deck()),
-        CHAIN_NAMES, "chain"), vdd)
+    chain_run = start_spice("model_chain", chain_text.replace("xvx    vdd 0 vx vxdiv\n", "").replace(
+        "xbias  vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 biasmir\n", "").replace("xvcm   vdd 0 ib4 vcm vcmdiv\n", "") + chain_deck())
+    try:
+        # parameters
+        dc = values(spice("model_dc", preamble("model parameters: DC runs of the blocks", ("vtoi", "hdc", "itov", "vcmdiv")) + DC_DECK),
+                    DC_NAMES, "model")
+        place = values(spice("model_place", preamble("model parameters: the path in place at codes 0 and 3", ("vtoi", "hdc", "itov", "vcmdiv"))
+                             + place_deck()), PLACE_NAMES, "model")
+        params = parameters(dc, place, temp)
+        (folder / "model_params.svh").write_text(params_svh(params))
+        model = model_gains(folder)
+    except BaseException:
+        chain_run.kill()
+        chain_run.communicate()
+        raise
+
+    # transistors
+    chain = chain_gains(values(finish_spice("model_chain", chain_run), CHAIN_NAMES, "chain"), vdd)
 
     # figures
     for name in PARAMETERS:

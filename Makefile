@@ -143,11 +143,12 @@ crossings: rtl layout
 	      $(SIM) loopgain $$point --at gcode=0 --out build/records/crossings || echo "exit status $$?"; \
 	  done)
 
-# conversions from the end of a burst at three times full scale, 18 dB
+# conversions from the first one sampled after a burst at three times full
+# scale, at 0 and 18 dB
 overload: rtl layout
-	$(call record,overload bench at tt and ss_cold and ss_hot_lv,\
-	  for corner in tt ss_cold ss_hot_lv; do \
-	      $(SIM) overload --corner $$corner --out build/records/overload || echo "exit status $$?"; done)
+	$(call record,overload bench at the five corners and gain codes 0 and 3,\
+	  $(SIM) overload --corner tt,ss_cold,ff_hot,ss_hot_lv,ff_hot_lv --at gcode=0,3 \
+	      --out build/records/overload || echo "exit status $$?")
 
 # VOUT droop over 10 us with CLK stopped inside VALID
 clockstop: rtl layout

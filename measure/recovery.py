@@ -9,11 +9,15 @@ from measure.waveform import crossings, read, sample
 # ------------------------------------------------------------------
 # File contract
 # ------------------------------------------------------------------
-# NAME.dat holds time, v(vcm), v(vout) and v(valid). The held output is read
-# at each falling edge of v(valid). The events given on the command line
-# split the record into segments; a segment's settled value is the mean of
-# its last SETTLED conversions, so the stage's own gain and offset errors
+# NAME.dat holds time, v(vcm), v(vout), v(ps) and v(valid). The held output
+# is read at each falling edge of v(valid). The events given on the command
+# line split the record into segments; a segment's settled value is the mean
+# of its last SETTLED conversions, so the stage's own gain and offset errors
 # cancel. Every segment must hold at least SETTLED + 1 conversions.
+#
+# A gain change is placed by the read time of each conversion. An overload
+# is placed by the sampling instant, the fall of v(ps) before each read, so
+# the count starts at the first conversion sampled after the burst.
 FULL_SCALE = 0.2
 SETTLED    = 2
 
@@ -25,6 +29,19 @@ def conversions(wave, vdd, after):
     if len(edges) == 0:
         raise MeasureError(f"{wave.path}: no falling edge of v(valid) after {after:g} s")
     return edges, sample(time, wave.real("v(vout)") - wave.real("v(vcm)"), edges)
+
+
+# the last fall of v(ps) before each read; every read needs one of its own
+def sampling_instants(wave, vdd, reads):
+    falls = crossings(wave.real("time"), wave.real("v(ps)"), vdd / 2, "falling")
+    index = np.searchsorted(falls, reads) - 1
+    if np.any(index < 0):
+        first = reads[np.flatnonzero(index < 0)[0]]
+        raise MeasureError(f"{wave.path}: no fall of v(ps) before the read at {first:g} s")
+    if np.any(np.diff(index) == 0):
+        second = reads[1:][np.flatnonzero(np.diff(index) == 0)[0]]
+        raise MeasureError(f"{wave.path}: the read at {second:g} s has no sample window of its own")
+    return falls[index]
 
 
 def segments(times, events):
@@ -69,10 +86,19 @@ def gain_change(outputs, parts, tolerance):
     return worst_error, worst_latency
 
 
-# After an overload only the way back counts: conversions from the end of
-# each burst until the output stays within the tolerance of its final value.
+# After an overload only the way back counts: conversions from the first one
+# sampled after each burst until the output stays within the tolerance of
+# its final value. The settled value must come from conversions well after
+# that, or the count would be cut short by the end of the record.
 def overload(outputs, parts, tolerance):
-    return max(latency(outputs[part], settled(outputs, part), tolerance) for part in parts[2::2])
+    worst = 0
+    for part in parts[2::2]:
+        count = latency(outputs[part], settled(outputs, part), tolerance)
+        if count > len(part) - 2 * SETTLED:
+            raise MeasureError(f"the output is still {count} conversions out after a burst, "
+                               f"{len(part)} conversions follow it")
+        worst = max(worst, count)
+    return worst
 
 
 def main(argv=None):
@@ -86,16 +112,18 @@ def main(argv=None):
 
     tolerance = options.tolerance / 100 * FULL_SCALE
     wave = read(run_file(f"{options.mode}.dat"))
-    times, outputs = conversions(wave, supply(), options.after)
-    parts = segments(times, options.events)
+    vdd = supply()
+    reads, outputs = conversions(wave, vdd, options.after)
 
     if options.mode == "gainstep":
+        parts = segments(reads, options.events)
         error, conversions_late = gain_change(outputs, parts, tolerance)
         report("change_err_pct", 100 * error / FULL_SCALE)
         report("latency_conversions", conversions_late)
     else:
         if len(options.events) % 2:
             raise MeasureError("overload events come in pairs of burst start and end")
+        parts = segments(sampling_instants(wave, vdd, reads), options.events)
         report("recovery_conversions", overload(outputs, parts, tolerance))
 
 

@@ -93,10 +93,50 @@ def test_overload_recovery(tmp_path):
     assert result == {"recovery_conversions": 3}
 
 
+def test_overload_counts_from_the_sampling_instant(tmp_path):
+    # the burst ends at 13.6 us, after period 13 was sampled (13.4 us) but
+    # before it is read (13.95 us), so period 13 still belongs to the burst
+    held = levels([-0.1, -0.58, -0.1], [10, 14],
+                  [(14, 5e-3), (15, -3e-3), (16, 1e-3), (17, 0.5e-3)])
+    write_held(tmp_path / "overload.dat", held)
+    result = figures(run(tmp_path, "overload", "--events", "10.2e-6", "13.6e-6"))
+    assert result == {"recovery_conversions": 3}
+
+
+@pytest.mark.parametrize("first, second", [(2, 3), (3, 2)])
+def test_overload_worst_burst(tmp_path, first, second):
+    errors = [(5 + 3 + period, 2e-3) for period in range(first)]
+    errors += [(15 + 3 + period, -2e-3) for period in range(second)]
+    held = levels([-0.1, -0.58, -0.1, -0.58, -0.1], [5, 8, 15, 18], errors)
+    write_held(tmp_path / "overload.dat", held)
+    result = figures(run(tmp_path, "overload", "--events", "5.2e-6", "8.2e-6", "15.2e-6", "18.2e-6"))
+    assert result == {"recovery_conversions": 3}
+
+
+def test_overload_not_settled_in_record(tmp_path):
+    held = levels([-0.1, -0.58, -0.1], [10, 14], [(period, 2e-3) for period in range(14, 28)])
+    write_held(tmp_path / "overload.dat", held)
+    fails(run(tmp_path, "overload", "--events", "10.2e-6", "14.2e-6"),
+          "the output is still 14 conversions out after a burst, 17 conversions follow it")
+
+
 def test_overload_needs_pairs(tmp_path):
     write_held(tmp_path / "overload.dat", levels([-0.1, -0.58, -0.1], [10, 14]))
     fails(run(tmp_path, "overload", "--events", "10.2e-6"),
           "overload events come in pairs of burst start and end")
+
+
+def test_overload_needs_sample_windows(tmp_path):
+    held = levels([-0.1, -0.58, -0.1], [10, 14])
+    write_held(tmp_path / "overload.dat", held, drop="v(ps)")
+    fails(run(tmp_path, "overload", "--events", "10.2e-6", "14.2e-6"), "no column v(ps)")
+
+    columns = held_columns(np.arange(1, PERIODS + 1) * PERIOD, np.arange(1, PERIODS + 1) * PERIOD
+                           + 0.4e-6, held, (PERIODS + 1) * PERIOD, lambda time: np.zeros_like(time))
+    columns["v(ps)"] = np.where(columns["time"] < 20e-6, columns["v(ps)"], 0)
+    write_columns(tmp_path / "overload.dat", columns)
+    fails(run(tmp_path, "overload", "--events", "10.2e-6", "14.2e-6"),
+          "has no sample window of its own")
 
 
 # ------------------------------------------------------------------

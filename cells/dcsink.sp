@@ -5,6 +5,28 @@
 * GATE: the instance joins them, and loop-gain benches join them through
 * a probe.
 .subckt dcsink VDD VSS VX VCM IB SNK SRC AMP GATE
+xcore VDD   VSS   VX    VCM   IB    SNK   AMP   GATE  gc    vc    dcsink_core
+
+* SRC copy, equal to the replica: a shorter stack at the same W/L
+* reads 2 to 3 % high from its lower threshold
+xmp1  dp    gc    mp1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xmp2  mp1   gc    mp2   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xmp3  mp2   gc    VSS   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xcp   pmir  vc    dp    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* SRC mirror, VSG about VDD/2, so the diode and the output at VCM see
+* close drains
+xpd   pmir  pmir  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=80  l=20 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xpo   SRC   pmir  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=80  l=20 ad=23.2  as=23.2  pd=160.58 ps=160.58
+
+* estimated wire load
+cw1   SRC   VSS   10f
+.ends dcsink
+
+* Replica loop and SNK copy alone. A block without a source into a pin
+* takes this cell, so that no unused mirror draws Idc. GC and VC bring
+* out the copies' gate and cascode bias for the SRC copy.
+.subckt dcsink_core VDD VSS VX VCM IB SNK AMP GATE GC VC
 
 * ================================================================
 * bias
@@ -24,10 +46,10 @@ xpt3  tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=
 
 * cascode bias, 2 uA: VC = VGS(cascode) + VDS(xqr), about 0.2 V of
 * drain for the copies; the amplifier's fold cascodes share it
-xpq1  vc    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xpq2  vc    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xqd   vc    vc    qs    VSS  sky130_fd_pr__nfet_01v8     w=6   l=2  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xqr   qs    vc    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xpq1  VC    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpq2  VC    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xqd   VC    VC    qs    VSS  sky130_fd_pr__nfet_01v8     w=6   l=2  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xqr   qs    VC    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * fold sink bias, 2 uA into a diode of the fold sinks' stack
 xpn1  vbn   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -70,8 +92,8 @@ xfx3  fx2   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8     w=10  l=20 ad=2.9   as=
 
 * Fold cascodes on VC, about 0.2 uA each. Wide, so the fold nodes sit
 * 0.1 to 0.2 V above VC's own tap at every corner.
-xca   na    vc    fa    VSS  sky130_fd_pr__nfet_01v8     w=40  l=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xcx   AMP   vc    fx    VSS  sky130_fd_pr__nfet_01v8     w=40  l=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
+xca   na    VC    fa    VSS  sky130_fd_pr__nfet_01v8     w=40  l=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
+xcx   AMP   VC    fx    VSS  sky130_fd_pr__nfet_01v8     w=40  l=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * Mirror at 0.2 uA: its small current keeps its mismatch and its
 * drain-voltage error small against the pair, and its 40 um2 keep its
@@ -120,43 +142,25 @@ xsw   AMP   kj    ks    VDD  sky130_fd_pr__pfet_01v8     w=4   l=0.5 ad=1.16 as=
 xmr1  dr    GATE  mr1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
 xmr2  mr1   GATE  mr2   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
 xmr3  mr2   GATE  VSS   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xcr   rep   vc    dr    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
+xcr   rep   VC    dr    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * The copies take the gate through 12 kohm. Their two thirds of the
 * gate charge then fall away from the loop above about 400 kHz, which
 * puts a zero near the crossing (64 degrees at slow, cold, 1.95 V
 * against 53 without it). No DC flows in it, so the copies stay exact.
-xrz   GATE  gc    VSS        sky130_fd_pr__res_high_po   w=1    l=36.4
+xrz   GATE  GC    VSS        sky130_fd_pr__res_high_po   w=1    l=36.4
 
 * SNK copy
-xms1  ds    gc    ms1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xms2  ms1   gc    ms2   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xms3  ms2   gc    VSS   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xcs   SNK   vc    ds    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
-
-* SRC copy, equal to the replica: a shorter stack at the same W/L
-* reads 2 to 3 % high from its lower threshold
-xmp1  dp    gc    mp1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xmp2  mp1   gc    mp2   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xmp3  mp2   gc    VSS   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
-xcp   pmir  vc    dp    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
-
-* ================================================================
-* SRC mirror
-* ================================================================
-
-* VSG about VDD/2, so the diode and the output at VCM see close drains.
-* An unused SRC may be left open: xpo then rests in triode at VDD and
-* carries nothing, and SNK does not move.
-xpd   pmir  pmir  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=80  l=20 ad=23.2  as=23.2  pd=160.58 ps=160.58
-xpo   SRC   pmir  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=80  l=20 ad=23.2  as=23.2  pd=160.58 ps=160.58
+xms1  ds    GC    ms1   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xms2  ms1   GC    ms2   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xms3  ms2   GC    VSS   VSS  sky130_fd_pr__nfet_01v8     w=48  l=20 ad=13.92 as=13.92 pd=96.58  ps=96.58
+xcs   SNK   VC    ds    VSS  sky130_fd_pr__nfet_01v8     w=40  l=4  ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * estimated wire loads
 cw1   rep   VSS   10f
 cw2   GATE  VSS   20f
 cw3   SNK   VSS   10f
-cw4   SRC   VSS   10f
 cw5   AMP   VSS   10f
 cw6   fx    VSS   5f
 cw7   fa    VSS   5f
-.ends dcsink
+.ends dcsink_core

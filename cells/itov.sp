@@ -25,9 +25,18 @@ xrf9  rf8   IN    VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 * keeps the feedback factor flat near 0.3 through A3's crossover
 xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 
-* DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM; its source
-* output is unused and tied to VDD, where it carries no current
-xdc   VDD   VSS   VX    VCM   IBS   IN    VDD   SAMP  SGATE dcsink
+* DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM. It is the
+* core alone, without the source copy and its mirror, which would draw
+* Idc from VDD for nothing.
+xdc   VDD   VSS   VX    VCM   IBS   IN    SAMP  SGATE sink_gate sink_cascode dcsink_core
+
+* The source copy's gate charge sets the sink loop's pole and zero, and
+* without it the loop kept 54.9 degrees at tt against 71.8. Three 48/20
+* channels with no drain voltage stand in for that charge and carry no
+* current.
+xgl1  VSS   sink_gate VSS VSS sky130_fd_pr__nfet_01v8  w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgl2  VSS   sink_gate VSS VSS sky130_fd_pr__nfet_01v8  w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgl3  VSS   sink_gate VSS VSS sky130_fd_pr__nfet_01v8  w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * estimated wire loads, the op-amp output's among them
 cw1   IN    VSS   20f

@@ -3,11 +3,15 @@
 * ------------------------------------------------------------------
 .subckt vxdiv VDD VSS VX
 
-* both gates at VDD; the upper device is three times stronger, which
-* lifts VX from 0.29 VP (equal devices) to about 0.5 VP:
-* 0.36 V at ss, 1.4 V, -40 C and 0.57 V at tt, 1.8 V, 27 C
-xtop VDD VDD VX  VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbot VX  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both gates at VDD; the upper side is three times stronger, which
+* lifts VX from 0.29 VP (equal devices) to about 0.5 VP: 0.36 V at ss,
+* 1.4 V, -40 C and 0.58 V at tt, 1.8 V, 27 C. Each side is two devices,
+* 3.6 uA at ss, 125 C, 1.4 V and 10.4 uA at tt, so that VX returns in
+* about 0.5 us after an overload has pulled charge from it.
+xtop1 VDD VDD VX  VSS sky130_fd_pr__nfet_01v8 w=2.9  l=20 ad=0.84  as=0.84  pd=6.38 ps=6.38
+xtop2 VDD VDD VX  VSS sky130_fd_pr__nfet_01v8 w=2.9  l=20 ad=0.84  as=0.84  pd=6.38 ps=6.38
+xbot1 VX  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=20 ad=0.276 as=0.276 pd=2.48 ps=2.48
+xbot2 VX  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=20 ad=0.276 as=0.276 pd=2.48 ps=2.48
 
 * Decoupling, 8.2 pF, holds VX against switch charge. A1's auto-zero
 * kicks VX by up to 11 mV with V1's swing, and with 4 pF what was left

@@ -145,10 +145,11 @@ crossings: rtl layout
 
 # conversions from the first one sampled after a burst at three times full
 # scale, at 0 and 18 dB
+OVERLOAD_POINTS := --corner tt,ss_cold,ff_hot,ss_hot_lv,ff_hot_lv --at gcode=0,3
+
 overload: rtl layout
 	$(call record,overload bench at the five corners and gain codes 0 and 3,\
-	  $(SIM) overload --corner tt,ss_cold,ff_hot,ss_hot_lv,ff_hot_lv --at gcode=0,3 \
-	      --out build/records/overload || echo "exit status $$?")
+	  $(SIM) overload $(OVERLOAD_POINTS) --out build/records/overload || echo "exit status $$?")
 
 # VOUT droop over 10 us with CLK stopped inside VALID
 clockstop: rtl layout

@@ -1255,3 +1255,158 @@ The op-amp change was not made. The op-amp cell is also the schematic of A2, whi
 hdc, so the pair needs its own n-well tied to the tail in the drawing and a new LVS match. When
 it is made, the well's capacitance to the substrate loads the tail node, and the loop-gain,
 settling, THD and offset rows must be run again, because the pair loses its body effect.
+
+70. Overload testbench and its count
+====================================
+
+The overload testbench drove 18 dB alone, and its measurement counted from the first
+conversion read after the burst, with the settled value taken from the last two of nine
+conversions. At ss_hot_lv the output was still moving at the end of the run, so the recorded
+count of nine was the length of the record and not a recovery. The testbench now takes the gain
+code as the thd testbench does and holds half scale (100 mV / 2^gcode at the input) before and
+after a burst at three times full scale from 10.4 to 14.4 us. It runs 17 conversions past the
+burst. The measurement places each conversion at the fall of PS before its read, so the count
+starts at the first conversion sampled after the burst whatever the burst's phase, and it fails
+when fewer than four conversions follow the last one out of tolerance. The ``--events`` of the
+bench entry (10.4 and 14.4 us) are the burst's edges and were kept.
+
+With the cells of commit a2c59c9, ``signoff sim`` of the new testbench at ss_hot_lv (extracted
+hdc) read 10 conversions at gain code 3 and 7 at code 0. At code 3 the conversions after the
+burst were -9.2, 1.0, 9.6, 10.5, 8.4, 5.7, 3.5, 2.0, 1.0 and 0.44 % of full scale from the
+settled value. The five conversions before the burst were still falling from 2.3 to 0.26 %
+with the same time constant, 4 to 8 us after reset.
+
+71. Overload memory in VX
+=========================
+
+A copy of that run at code 3 (schematic chain, extracted hdc) with the inner nodes saved showed VX 4.4 mV low at the end of the
+burst and within 0.1 mV again about 5 us later. Both DC sink loops track VX with a time
+constant of about 1.6 us, so their replica nodes fell 3.5 mV and were lowest 2 us after the
+burst, when VX had nearly returned. The held output error follows VX minus the replica node of
+each sink, eight times over for the v-to-i sink at 18 dB and once for the i-to-v sink. The
+sinks stayed linear throughout: the start-up detectors stayed off (kj within 6 mV of VDD), the
+fold nodes moved less than 40 mV, the copy cascode drains less than 5 mV and VC 1.1 mV. With VX
+on an ideal source the replica nodes moved less than 0.2 mV.
+
+In further copies a zero-volt source in each connection to VX gave the charge that each block
+drew from VX in each period. The figures are listed below, positive out of VX.
+
+===================================  ============  ================
+Connection to VX                     half scale    during the burst
+===================================  ============  ================
+hdc (A2 and SW2)                     +0.76 fC      +27 to +65 fC
+v-to-i, whole                        -0.9 fC       -0.6 to -6.6 fC
+v-to-i, A1's positive input          -0.6 fC       -0.7 to -1.2 fC
+v-to-i, A1's auto-zero switch xsb    -0.15 fC      -0.8 to +1.4 fC
+v-to-i, DC sink pair                 -0.1 fC       -1.0 to -6.8 fC
+i-to-v, whole                        -0.1 fC       -1.3 to -7.6 fC
+===================================  ============  ================
+
+During the burst A2's output O sits at 1.33 V and its input X at 0.35 V, and SW1 and SW2 close
+on them at each auto-zero, so hdc takes about 55 nA from VX on average. Copies that held one
+connection on a clean source at VX's own level read the following recoveries at code 3:
+
+* every connection ideal: 1 conversion (the first -7.5 %, the next -0.24 %);
+* hdc's connection alone ideal: 1;
+* A1's positive input alone ideal: 10;
+* A1's auto-zero switch alone ideal: 9, with the memory of the other sign and twice as large,
+  because A1's stored offset then no longer follows VX.
+
+The memory is therefore the charge that hdc's auto-zero takes from VX while A2 is at its rail,
+and A1's auto-zero is not its cause. Two clamps were tried in copies of the ss_hot_lv run of
+``make overload`` at commit aa5e109, which reads 8 conversions at code 3. A clamp that held V1
+above about VX - 0.24 V (an lvt device from S1 to V1 with its gate 0.25 V above VX from an
+ideal source) left O at its rail and read 7. A diode-connected lvt device from O to X held O
+at 0.77 V, but its current reached VX through X and the auto-zero switches, so VX fell 5.8 mV
+and the count was 9.
+
+72. VX divider current and sink loop speed
+==========================================
+
+The cells that the memory passes through are the VX divider, whose output resistance was
+75 kohm at ss_hot_lv (1.9 uA), and the two DC sink loops. VX sags by the charge that hdc takes
+times that resistance, and the sinks follow it with their own lag. The attempts, in copies of
+the ss_hot_lv run at code 3 with the cells of commit a2c59c9, read as listed below.
+
+=========================================================  ==========  ===================
+Change                                                     Recovery    Note
+=========================================================  ==========  ===================
+none                                                       10          VX 4.4 mV low
+divider at twice the current                               8           VX 1.9 mV low
+divider at three times the current                         7           VX 1.0 mV low
+twice the divider current, sink tail 6 uA, folds 3.2 uA    5           sink margin 24 deg
+=========================================================  ==========  ===================
+
+A faster sink loop was the stronger lever, but with twice its tail and fold currents the
+loop-gain testbench at ss_cold, code 0, read 45.3 and 24.1 degrees for the v-to-i and i-to-v
+sinks (38.3 and 18.7 degrees at 1.95 V), so the loop was kept as it was. The output resistance
+of the divider times its current is about 0.13 V whatever the sizes, because the upper device
+runs at VGS = VDD - VX, so only current makes VX stiffer, and three times the present current
+would take about 28 uA at ff, -40 C, 1.95 V. The divider now runs at twice its current with two
+devices a side at 2.9/20 and 0.95/20 um, off the kit's bin edges. VX moves by +2.8 mV at
+ss_hot_lv and +3.6 mV at tt with the new widths, and the divider draws 3.6 uA at ss_hot_lv,
+10.4 uA at tt and 18.8 uA at ff, -40 C, 1.95 V, which is over the architecture's 15 uA budget
+at that one corner.
+
+``make overload`` at commit aa5e109 (extracted hdc) reads the recoveries listed below, next to
+``signoff sim`` of the same testbench with the cells of commit a2c59c9.
+
+==============  ==============  ==============  ==============  ==============
+Corner          Code 0 before   Code 0 now      Code 3 before   Code 3 now
+==============  ==============  ==============  ==============  ==============
+tt              1               1               2               1
+ss_cold         1               1               3               3
+ff_hot          2               2               4               1
+ss_hot_lv       7               5               10              8
+ff_hot_lv       2               2               7               5
+==============  ==============  ==============  ==============  ==============
+
+The architecture's 3 conversions are missed at ss_hot_lv (both codes) and ff_hot_lv (code 3).
+In a copy of the ss_hot_lv run at code 3 VX sags 2.0 mV and is back within 0.1 mV 3 us after
+the burst, while the replica nodes are lowest (1.9 mV) 2 us after it. The cut at the cause is
+in hdc, where A2's auto-zero must not take charge from VX while O is at its rail.
+
+The rows that these cells bear on were run again at commit e264fb2 (``signoff sim``, extracted
+hdc, every other block a schematic, offset without mismatch samples), next to the cells of
+commit a2c59c9. They are listed below.
+
+=====================================  ============  =====================  =====================
+Bench                                  Corner        Before                 Now
+=====================================  ============  =====================  =====================
+function, codes 0 and 3                tt            2.98, 3.48 %           3.06, 3.71 %
+function, codes 0 and 3                ss_hot_lv     1.74, 0.87 %           1.61, 0.72 %
+offset, code 3                         tt            -0.020 mV              -0.066 mV
+offset, code 3                         ss_hot_lv     +0.015 mV              +0.000 mV
+loopgain, lowest, code 3               ss_hot_lv     56.7 deg (A2 sample)   56.6 deg (A2 sample)
+loopgain, lowest, codes 0 and 3        tt            71.8 deg (code 0)      72.3 deg
+loopgain, lowest, codes 0 and 3        ss_cold       not run                64.3 deg at 1.95 V
+startup                                tt            8.25 us                11.25 us
+startup                                ss_hot_lv     13.25 us               12.25 us
+startup                                ss_cold       not run                9.25 us
+startup                                ff_hot        not run                12.25 us
+startup                                ff_hot_lv     not run                9.25 us
+thd, codes 0 and 3                     ss_hot_lv     -52.8, -41.7 dB        -54.4, -42.1 dB
+supply                                 tt            356.3 uA               354.5 uA
+=====================================  ============  =====================  =====================
+
+The DC sink loops read 64.3 and 67.0 degrees at ss_cold, 1.95 V (v-to-i and i-to-v) and 75.2
+and 76.0 degrees at ss_hot_lv. The THD row stays missed at ss_hot_lv, code 3, as before. At tt
+the start-up is 3 us slower, because the sink loops ring longer after power-up. A copy of that
+run with the old divider read 9.25 us, and one without the gate load of note 73 read 10.25 us.
+
+73. Unused source copy of the i-to-v DC sink
+============================================
+
+The i-to-v converter's DC sink tied its source output SRC to VDD, where the output device
+carried nothing, but the copy and the diode of its mirror still drew Idc. The sink cell is now
+split: dcsink_core holds the bias, the replica loop and the SNK copy, and dcsink adds the SRC
+copy and its mirror on the copies' gate and cascode bias. The v-to-i converter keeps dcsink and
+the i-to-v converter takes dcsink_core. Without the copy's gate charge the i-to-v sink loop
+kept 54.9 degrees at tt against 71.8 degrees with it (``signoff sim`` loopgain, codes 0 and 3),
+because that charge sets the loop's dominant pole and the zero of the gate resistor. Two
+48/20 um channels on the copies' gate with no drain voltage gave 68.6 degrees, and three give
+73.5 degrees at tt, 76.0 degrees at ss_hot_lv and 67.0 degrees at ss_cold, 1.95 V, so three
+are kept. They carry no current.
+
+The supply testbench at tt reads 356.3 uA with the cells of commit a2c59c9, 349.7 uA
+without the copy, and 354.5 uA with the VX divider of note 72 as well.

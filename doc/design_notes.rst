@@ -1387,6 +1387,8 @@ startup                                ff_hot        not run                12.2
 startup                                ff_hot_lv     not run                9.25 us
 thd, codes 0 and 3                     ss_hot_lv     -52.8, -41.7 dB        -54.4, -42.1 dB
 supply                                 tt            356.3 uA               354.5 uA
+gainstep                               tt            not run                0.023 %
+gainstep                               ss_hot_lv     not run                0.227 %
 =====================================  ============  =====================  =====================
 
 The DC sink loops read 64.3 and 67.0 degrees at ss_cold, 1.95 V (v-to-i and i-to-v) and 75.2

@@ -45,19 +45,34 @@ def write_cell(path, windows, level, tau_rise, tau_fall):
     write(path, {"time": time, "v(v)": VCM + v, "v(ps)": ps})
 
 
-def steps(first, first_time=10e-6, second_time=20e-6):
-    return lambda time: first * LEVEL if first_time < time < second_time else -first * LEVEL
+def steps(first, first_time=10e-6, second_time=20e-6, shift_rise=0.0, shift_fall=0.0):
+    """Levels of the windows; a window that does not follow a step directly
+    settles on its level scaled by 1 + shift, as a cell with memory would."""
+    def level(time):
+        sign = first if first_time < time < second_time else -first
+        settled = not any(step < time < step + PERIOD for step in (first_time, second_time))
+        shift = shift_rise if sign > 0 else shift_fall
+        return sign * LEVEL * (1 + shift * settled)
+    return level
 
 
-def write_case(directory, first, error_rise, error_fall, times=(10e-6, 20e-6)):
-    periods = np.arange(30) * PERIOD + 0.1e-6
-    write_cell(directory / "settling.dat", list(zip(periods, periods + WINDOW)), steps(first, *times),
+def write_case(directory, first, error_rise, error_fall, times=(10e-6, 20e-6), periods=30,
+               shift_rise=0.0, shift_fall=0.0):
+    starts = np.arange(periods) * PERIOD + 0.1e-6
+    write_cell(directory / "settling.dat", list(zip(starts, starts + WINDOW)),
+               steps(first, *times, shift_rise, shift_fall),
                WINDOW / np.log(100 / error_rise), WINDOW / np.log(100 / error_fall))
 
     # short windows on either side of the long ones must be ignored
     reference = [(0.1e-6, 0.6e-6), (2e-6, 5e-6), (5.5e-6, 6e-6), (7e-6, 10e-6), (10.5e-6, 11e-6)]
     after_first = steps(first, 1e-6, 6e-6)
     write_cell(directory / "settling_ref.dat", reference, after_first, 90e-9, 90e-9)
+
+
+def periodic_percent(shift, shift_before, error):
+    """Error against the periodic output of a step of one sign; the level
+    before the step carries the other sign's shift."""
+    return 100 * shift / (2 + shift_before) + error
 
 
 def run(directory, *arguments, **environment):
@@ -75,17 +90,68 @@ def run(directory, *arguments, **environment):
 def test_settling_picks_worst_sign(tmp_path, first, error_rise, error_fall):
     write_case(tmp_path, first, error_rise, error_fall)
     result = figures(run(tmp_path))
-    assert list(result) == ["settle_pct", "settle_pos_pct", "settle_neg_pct"]
+    assert list(result) == ["settle_pct", "settle_pos_pct", "settle_neg_pct", "settle_long_pct",
+                            "settle_periodic_pct"]
     assert result["settle_pos_pct"] == pytest.approx(error_rise, rel=0.01)
     assert result["settle_neg_pct"] == pytest.approx(error_fall, rel=0.01)
     assert result["settle_pct"] == pytest.approx(0.3, rel=0.01)
+    assert result["settle_long_pct"] == pytest.approx(0.3, rel=0.01)
+    assert result["settle_periodic_pct"] == pytest.approx(0.3, rel=0.01)
+
+
+# ------------------------------------------------------------------
+# Memory of the held value
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("first", [1, -1])
+def test_settling_sees_memory_that_long_window_misses(tmp_path, first):
+    write_case(tmp_path, first, 1e-4, 1e-4, shift_rise=0.012, shift_fall=0.012)
+    result = figures(run(tmp_path))
+    assert result["settle_long_pct"] == pytest.approx(1e-4, abs=1e-5)
+    assert result["settle_periodic_pct"] == pytest.approx(0.6, rel=0.01)
+    assert result["settle_pct"] == pytest.approx(0.6, rel=0.01)
+    assert result["settle_pct"] > 0.4
+
+
+@pytest.mark.parametrize("first", [1, -1])
+@pytest.mark.parametrize("shift_rise, shift_fall", [(0.004, -0.002), (-0.002, 0.004)])
+def test_settling_memory_known_answers(tmp_path, first, shift_rise, shift_fall):
+    write_case(tmp_path, first, 0.1, 0.05, shift_rise=shift_rise, shift_fall=shift_fall)
+    result = figures(run(tmp_path))
+    rise = abs(periodic_percent(shift_rise, shift_fall, 0.1))
+    fall = abs(periodic_percent(shift_fall, shift_rise, 0.05))
+    assert result["settle_pos_pct"] == pytest.approx(max(rise, 0.1), rel=0.02)
+    assert result["settle_neg_pct"] == pytest.approx(max(fall, 0.05), rel=0.02)
+    assert result["settle_periodic_pct"] == pytest.approx(max(rise, fall), rel=0.02)
+    assert result["settle_long_pct"] == pytest.approx(0.1, rel=0.01)
+    assert result["settle_pct"] == pytest.approx(max(rise, fall, 0.1), rel=0.02)
+
+
+# The periodic output lies between the first window and the long window
+# in the first case (0.1 % from the first window), beyond it in the second
+# (0.45 %).
+@pytest.mark.parametrize("error_rise, shift_rise, worst", [(0.3, -0.004, 0.3), (0.05, 0.008, 0.45)])
+def test_settling_takes_larger_reference(tmp_path, error_rise, shift_rise, worst):
+    write_case(tmp_path, 1, error_rise, 0.01, shift_rise=shift_rise)
+    result = figures(run(tmp_path))
+    periodic = abs(periodic_percent(shift_rise, 0.0, error_rise))
+    assert result["settle_pos_pct"] == pytest.approx(worst, rel=0.02)
+    assert result["settle_periodic_pct"] == pytest.approx(periodic, rel=0.02)
+    assert result["settle_long_pct"] == pytest.approx(error_rise, rel=0.01)
+    assert result["settle_pct"] == pytest.approx(worst, rel=0.02)
+
+
+def test_settling_needs_eight_windows_after_each_step(tmp_path):
+    write_case(tmp_path, 1, 0.3, 0.2, times=(10e-6, 15e-6))
+    fails(run(tmp_path, "--steps", "10e-6", "15e-6"), "5 complete sample windows after the step at 1e-05 s, need 8")
+    write_case(tmp_path, 1, 0.3, 0.2, periods=27)
+    fails(run(tmp_path), "7 complete sample windows after the step at 2e-05 s, need 8")
 
 
 def test_settling_step_options(tmp_path):
-    write_case(tmp_path, 1, 0.3, 0.2, times=(12.8e-6, 17.8e-6))
-    result = figures(run(tmp_path, "--steps", "12.8e-6", "17.8e-6"))
+    write_case(tmp_path, 1, 0.3, 0.2, times=(11.8e-6, 21.8e-6))
+    result = figures(run(tmp_path, "--steps", "11.8e-6", "21.8e-6"))
     assert result["settle_pct"] == pytest.approx(0.3, rel=0.01)
-    fails(run(tmp_path, "--steps", "13.8e-6", "17.8e-6"), "step of 0.6 mV is too small")
+    fails(run(tmp_path, "--steps", "12.8e-6", "21.8e-6"), "step of 0.6 mV is too small")
     fails(run(tmp_path, "--steps", "10.3e-6", "20e-6"), "step at 1.03e-05 s falls inside a sample window")
 
 

@@ -95,7 +95,7 @@ set wr_vecnames
 
 * normal periods
 save v(v) v(ps)
-tran 2n 21u
+tran 2n 28u
 wrdata settling.dat v(v) v(ps)
 
 * long windows after each step

@@ -21,89 +21,94 @@ xcore VDD  VSS  VX   IN   OUT  PAZ1 PAZ2 PAZN PS   X    O    hdc_core
 * holds at VX during the auto-zero and SWn ties to N after it
 xcaz  X    P    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* Hold capacitor, about 0.53 pF, sized at ss_hot_lv. The slow root of
-* the sample loop is near Ch/g1 + (gs + g1)/(wu g1) with g1 the units'
-* conductance at O, which collapses hot at 1.4 V; 0.75 pF settled to
-* 4.6 % there. Below 0.5 pF the pole of S2 (about 1.2 pF) comes ahead
-* of the Ch zero and A2's sample margin falls under 60 deg.
+* Hold capacitor, about 1.0 pF. With the full-scale V1 of each corner
+* the sample loop rang at ss_hot_lv with 0.53 pF (the falling step),
+* while a larger Ch alone slowed the rising step, whose slow root is near
+* Ch/g1 with g1 the units' conductance at O. Ch and the 1.1/10 units
+* below were chosen together.
 * Plates as drawn: top (first terminal) on N, which floats with Ch
 * through the auto-zero, bottom over the substrate on O, which A2 drives
-xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ================================================================
 * switches, all at VX when closed
 * ================================================================
 
 * SW1 and its dummy. A2's auto-zero starts with O at the held value,
-* and X follows O through SW1 while CAZ's far plate sits behind SW2, so
-* R_SW1 (C_X + CAZ) sets how much of the held value is still on X at
-* 125 ns. At 0.6/0.15 about 1 % of a full-scale hold stayed on CAZ at
-* ss_hot_lv and the next conversion carried it. At 2.4/0.15 the charge
-* it leaves on X as it opens is the offset, so the shorted dummy on X
-* takes it back once SW1 is off. At tt, 18 dB, without mismatch, dummies
-* of 0.8 and 1.2 moved the output offset to -0.09 and +1.6 mV, and the
-* drawn 0.84 reads +0.16 mV.
-xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* and the kick that SW1 passes to X and, through CAZ, to P must be gone
+* by 125 ns. Narrower than 1.8 um the auto-zero loop rang at ss_hot_lv;
+* wider it kicked X harder at the other corners and put more leaking
+* diffusion on X. The shorted dummy on X takes SW1's charge back once
+* SW1 is off, scaled from the 0.84 um measured beside a 2.4 um SW1.
+xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
 
-* SW2 sets how much of the held value's kick on P, through CAZ when SW1
-* closes, stays on CAZ as a gain error. With SW1 at 2.4 um it is the
-* slower of the two: at 0.9/0.4 the first window after a full-scale step
-* at ss_hot_lv read 2.7 mV above the later ones, at 0.9/0.15 1.1 mV.
-* The short device also has a third of the channel charge. A wide SW2
-* with a narrow SW1 ties CAZ to X inside A2's auto-zero crossover
-* (2.4/0.4 with SW1 at 0.6 left 48 deg at ss, 125 C, 1.4 V).
-xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* SW2 returns P to VX after the kick through CAZ; what is left at
+* 125 ns stays on CAZ and follows the last held value. 2.6 um, with SW1
+* at 1.8 um, keeps A2's auto-zero loop clear of the pole that a strong
+* SW2 with a narrow SW1 made (48 deg with 2.4/0.4 beside a 0.6 um SW1).
+xsw2  P    PAZ2 VX   VSS sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
-* SWn: in the sample loop only, charge irrelevant
-xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* SWn: in the sample loop only, charge irrelevant. 1.1 um keeps it off
+* the model bin edge at 1 um.
+xswn  P    PAZN N    VSS sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * SW and its dummy. The charge that SW leaves on N as it opens is the
 * hold pedestal: alone at 0.42/0.15 it moved O by about 0.5 mV and the
 * output by -1.6 mV at tt. The shorted dummy on N turns on once SW is
-* off and takes that charge back. SW is a little over twice the dummy's
-* width because the drawn dummy gate also couples to N; 0.98 keeps SW
-* below the model bin edge at W = 1 um.
+* off and takes that charge back. SW is about twice the dummy's width
+* because the drawn dummy gate also couples to N. SW at 0.98 and the
+* dummy at 0.45 stay off the model bin edges at 1 and 0.42 um.
 xsw   IN   PS   N    VSS sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54
-xswd  N    PSB  N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswd  N    PSB  N    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
 
 * PSB from PS: no sequencer phase is low as SW opens and high through
 * VALID. The inverter's delay orders the dummy's edge after SW's.
 xinvp PSB  PS   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinvn PSB  PS   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvn PSB  PS   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
 
 * PAZ1B from PAZ1 for SW1's dummy, the same inverter
 xinv1p PAZ1B PAZ1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinv1n PAZ1B PAZ1 VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1n PAZ1B PAZ1 VSS VSS sky130_fd_pr__nfet_01v8     w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
 
 * ================================================================
 * SM units
 * ================================================================
 
-* 1.1/16: full scale is about three quarters of the units' saturation
-* current at ss_hot_lv (0.84 with 1/16, where g1 at O fell to 12 uS).
-* Stronger units raise the settling figure at tt, because V swings less
-* there while the chain's slow drift after a step stays the same.
-* W = 1.1 keeps the units inside one model bin; W = 1 sits on a bin edge.
+* 1.1/10: at 1.1/16 the units carried full scale at three quarters of
+* their saturation current at ss_hot_lv, O rose 228 mV and the rising
+* step settled with a tail of about 80 ns. Stronger units shrink V's
+* swing, against which the fixed errors (leakage at 125 C, what the
+* auto-zero leaves) are counted. W = 1.1 keeps them inside one model bin.
 
-* M1, feedback device, 8 units IN to O
-xm1a  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1b  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1c  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1d  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1e  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1f  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1g  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1h  IN   VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* M1, feedback device, 8 units from IN (through SM1) to O
+xm1a  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1b  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1c  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1d  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1e  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1f  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1g  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm1h  M1S  VDD  O    VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-* M2, output device, 8 units O to OUT
-xm2a  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2b  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2c  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2d  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2e  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2f  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2g  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2h  O    VDD  OUT  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* M2, output device, 8 units from O to OUT (through SM2)
+xm2a  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2b  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2c  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2d  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2e  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2f  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2g  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm2h  O    VDD  M2S  VSS sky130_fd_pr__nfet_01v8 w=1.1 l=10 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* Unit switches SM1 and SM2, in series with M1 at IN and with M2 at OUT,
+* both at VX. They open during A2's auto-zero. Otherwise A2 sources the
+* M2 current into S3 while the i-to-v converter is still recovering from
+* the last held value, and what it needs for that stays on CAZ: the next
+* conversion moved by about 0.7 % of the last one at tt. SM1 matches SM2,
+* so both stacks see the same terminal voltages and the copy stays exact.
+* SM1 open also keeps S2's input current out of the auto-zero.
+xsm1  IN   PAZ1B M1S VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xsm2  M2S  PAZ1B OUT VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 .ends hdc_core

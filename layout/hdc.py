@@ -25,17 +25,18 @@ SIZES = {
     "tail":    (4.0,     1.0,    5,      1),    # xpt1 to xpt5, copies of xpb
     "rz":      (0.35,    8.0,    1,      1),    # xrz
     "cc":      (28.0,    28.0,   1,      1),    # xcc
-    "sw1":     (2.4,     0.15,   1,      1),
-    "sw1d":    (0.84,    0.15,   1,      1),
-    "sw2":     (0.9,     0.15,   1,      1),
-    "swn":     (1.0,     0.15,   1,      1),
+    "sw1":     (1.8,     0.15,   1,      1),
+    "sw1d":    (0.63,    0.15,   1,      1),
+    "sw2":     (2.6,     0.15,   1,      1),
+    "swn":     (1.1,     0.15,   1,      1),
     "sw":      (0.98,    0.15,   1,      1),
-    "swd":     (0.42,    0.15,   1,      1),
+    "swd":     (0.45,    0.15,   1,      1),
     "invp":    (0.84,    0.35,   1,      1),
-    "invn":    (0.42,    0.15,   1,      1),
-    "unit":    (1.1,     16.0,   8,      1),    # xm1a.., xm2a..
+    "invn":    (0.45,    0.15,   1,      1),
+    "sm":      (2.0,     0.15,   1,      1),    # xsm1, xsm2
+    "unit":    (1.1,     10.0,   8,      1),    # xm1a.., xm2a..
     "caz":     (32.0,    32.0,   3,      1),
-    "ch":      (16.0,    16.0,   1,      1),
+    "ch":      (22.0,    22.0,   1,      1),
 }
 
 # ==================================================================
@@ -100,6 +101,8 @@ def cuts(layer, x1, y1, x2, y2, size, pitch):
 
 
 def via(x, y, lower, upper):
+    # a centre half a grid step off would round its cut to 0.195 um
+    x, y = snap(x), snap(y)
     for low, cut, high, size, pad_low, pad_high in STACK[METALS.index(lower):METALS.index(upper)]:
         rect(low, x - pad_low / 2, y - pad_low / 2, x + pad_low / 2, y + pad_low / 2)
         rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -422,7 +425,9 @@ def switch_block(x, y):
     for phase, inverse in inverses.items():
         block.row(w, l, [inverse, "VSS"], [phase], {phase: "top"}, [inverse, "VSS"], (False, False), "bottom")
         block.tap()
-    for name, drain, gate, source, dummies, down in (("sw", "IN", "PS", "N", (True, True), ["N", "IN"]),
+    for name, drain, gate, source, dummies, down in (("sm", "IN", "PAZ1B", "M1S", (True, True), ["M1S", "IN"]),
+                                                     ("sm", "M2S", "PAZ1B", "OUT", (True, True), ["M2S", "OUT"]),
+                                                     ("sw", "IN", "PS", "N", (True, True), ["N", "IN"]),
                                                      ("swd", "N", "PSB", "N", (True, True), ["N"]),
                                                      ("swn", "P", "PAZN", "N", (True, True), ["P", "N"]),
                                                      ("sw2", "VX", "PAZ2", "P", (True, True), ["VX", "P"]),
@@ -431,7 +436,7 @@ def switch_block(x, y):
         w, l, _, _ = SIZES[name]
         block.row(w, l, [drain, source], [gate], {gate: "top"}, down, dummies, "bottom")
         block.tap()
-    spans = block.finish(["X", "VX", "O", "P", "N", "VSS", "IN", "VDD"], left, PHASES)
+    spans = block.finish(["X", "VX", "O", "P", "N", "VSS", "IN", "M1S", "M2S", "OUT", "VDD"], left, PHASES)
     return block.width, block.top, spans
 
 
@@ -450,7 +455,7 @@ def unit_array(x, y):
     y0 = y + 1.5
     y_top = y0 + (len(order) - 1) * pitch + w
     xl, xr = x0 + SD / 2, x_end - SD / 2
-    straps = {"VSS": x + 0.6, "IN": x + 1.7, "OUT": x + 2.6,
+    straps = {"VSS": x + 0.6, "M1S": x + 1.7, "M2S": x + 2.6,
               "O": x_end + 1.3, "VDD": x_end + 2.2}
     straps["VSS2"] = x_end + 3.3
 
@@ -479,7 +484,7 @@ def unit_array(x, y):
             first, last = cuts("mcon", xc - 0.085, low - 0.08, xc + 0.085, high + 0.08, CUT, 0.36)[1::2]
             rect("m1", xc - 0.115, first - 0.06, xc + 0.115, last + 0.06)
         if kind != "dummy":
-            net = "IN" if kind == "a" else "OUT"
+            net = "M1S" if kind == "a" else "M2S"
             middle = yk + w / 2
             rect("m1", straps[net], middle - 0.15, xl, middle + 0.15)
             via(straps[net], middle, "m1", "m3")
@@ -503,8 +508,8 @@ def unit_array(x, y):
             via(xt, yv, "m1", "m3")
         vwire("m3", xt, y0 + 0.5, y_top - 0.5)
 
-    spans = {"VSS": (straps["VSS"], y0 + 0.5, y_top), "IN": (straps["IN"], min(outs), y_top),
-             "OUT": (straps["OUT"], min(outs), y_top), "O": (straps["O"], max(outs), y_top),
+    spans = {"VSS": (straps["VSS"], y0 + 0.5, y_top), "M1S": (straps["M1S"], min(outs), y_top),
+             "M2S": (straps["M2S"], min(outs), y_top), "O": (straps["O"], max(outs), y_top),
              "VDD": (straps["VDD"], y0 - 0.5, y_top), "VSS2": (straps["VSS2"], y0 + 0.5, y_top)}
     return x_end + 3.9 - x, y_top + 1.2, spans
 
@@ -676,7 +681,7 @@ def compensation(x, y):
 # Tracks from the bottom of the channel. X lies lowest, so that only its own
 # drop from CAZ crosses the other tracks, and VX runs above it over its whole
 # length. Phase lines have no track and leave the switch block downwards.
-TRACKS = ["X", "VX", "d1", "d2", "cz", "P", "N", "IN", "O", "VDD", "VSS"]
+TRACKS = ["X", "VX", "d1", "d2", "cz", "P", "N", "IN", "M1S", "M2S", "O", "VDD", "VSS"]
 PORTS  = ["VDD", "VSS", "VX", "IN", "OUT", "IB", "PAZ1", "PAZ2", "PAZN", "PS"]
 PHASES = ["PAZ1", "PAZ2", "PAZN", "PS"]
 

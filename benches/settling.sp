@@ -93,7 +93,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* normal periods
+* normal periods, eight windows after each step
 save v(v) v(ps)
 tran 2n 28u
 wrdata settling.dat v(v) v(ps)

@@ -39,9 +39,11 @@ xch   N    O    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * by 125 ns. Narrower than 1.8 um the auto-zero loop rang at ss_hot_lv;
 * wider it kicked X harder at the other corners and put more leaking
 * diffusion on X. The shorted dummy on X takes SW1's charge back once
-* SW1 is off, scaled from the 0.84 um measured beside a 2.4 um SW1.
+* SW1 is off. At tt, 18 dB, without mismatch, dummies of 0.5, 0.63 and
+* 0.8 um read +0.43, +1.12 and +2.01 mV at the output (extracted), so it
+* is 0.45 um, just off the bin edge at 0.42 um.
 xsw1  O    PAZ1 X    VSS sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xsw1d X    PAZ1B X   VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
 
 * SW2 returns P to VX after the kick through CAZ; what is left at
 * 125 ns stays on CAZ and follows the last held value. 2.6 um, with SW1

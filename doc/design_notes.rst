@@ -1255,3 +1255,212 @@ The op-amp change was not made. The op-amp cell is also the schematic of A2, whi
 hdc, so the pair needs its own n-well tied to the tail in the drawing and a new LVS match. When
 it is made, the well's capacitance to the substrate loads the tail node, and the loop-gain,
 settling, THD and offset rows must be run again, because the pair loses its body effect.
+
+66. Settling of the cell alone at full scale
+============================================
+
+The settling row of the hdc configuration now runs its own bench (hdc_settling), in which V1 is
+a bench source at VX plus the corner's full-scale level and drives the eight v-to-i output units
+into IN, with the i-to-v converter and its DC sink on OUT and the stage's phase sources and
+drivers. The full-scale level of each sign is the voltage at which eight copies of the output
+units carry 200 mV over a copy of Rf's nine segments into a copy of VX, read in the run itself,
+so it follows VX and the corner's resistors. The levels read are listed below (V1 - VX, ``signoff
+sim`` of the bench).
+
+=========  ==============  ==============
+corner     into S2         out of S2
+=========  ==============  ==============
+tt         +61.6 mV        -54.7 mV
+ss_cold    +67.1 mV        -54.0 mV
+ff_hot     +87.1 mV        -76.1 mV
+ss_hot_lv  +201.1 mV       -122.0 mV
+ff_hot_lv  +105.1 mV       -81.3 mV
+=========  ==============  ==============
+
+At ss_hot_lv the output units are near saturation, so the level into S2 is much larger than the
+other one. A first version of the bench took VX from a DC operating point, where VX sat at
+0.739 V instead of the 0.572 V of the running stage at tt, and found +106 and -78 mV there.
+
+The settling figure is now the larger of two errors of the first window after each step, in %
+of V's move over that window: against the long window of the reference run, as before, and
+against the settled periodic output, the mean of V at the end of windows 4 to 8 after the step.
+The reference run idles A2's auto-zero, so its long window carries the same memory of the last
+held value as the first window and cannot show it. The stage deck runs to 28 us, so that eight
+windows follow each step.
+
+With the cell of commit a2c59c9 the bench read 0.857, 1.186, 0.749, 0.888 and 1.470 % at tt,
+ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (schematic), and 0.970 % at tt (extracted). Against
+the long window alone the figures were 0.086, 0.125, 0.219, 0.888 and 0.161 %, so the periodic
+output set the figure everywhere but ss_hot_lv. The stage deck with that cell read 0.756 % at
+tt (0.464 % against the long window, extracted).
+
+67. Held value carried to CAZ by the i-to-v converter
+=====================================================
+
+A copy of the tt run of note 66 (extracted) that saves the inner nodes shows the path. During
+A2's auto-zero O falls from the held value to VX, so M2's current into S3 stops and A3 has to
+move VOUT by up to 200 mV. At the end of the auto-zero (124 ns) S3 was still 5.5 mV from VX in
+the windows that followed a full-scale hold, against 0.06 mV in the first window after the
+step. A2 sources M2's current g2 (O - S3) through its closed-loop output impedance, so X, and
+with it what CAZ stores, sat 0.14 mV higher (0.530 against 0.387 mV). The next conversion then
+moved by about 0.7 % of the last one. A copy with S3 held at an ideal copy of VX (diagnostic
+only) left 0.03 and 0.07 mV between the first window and the periodic output, against 0.43 and
+0.64 mV.
+
+Two unit switches now cut the path. SM2 lies between M2 and OUT and SM1 between IN and M1, both
+2/0.15 um at VX, and both open while PAZ1 is high, driven by the PAZ1B inverter that already
+serves SW1's dummy. During the auto-zero A2 then drives no unit current, and S3 and S2 reach
+neither X nor CAZ. SM1 matches SM2, so the two stacks see the same terminal voltages and M2
+still copies M1 exactly. In copies of the schematic runs, the figure with SM1 and SM2 alone read
+0.101 % at tt (0.010 % against the periodic output), 0.463 % at ss_cold, 0.222 % at ff_hot,
+1.633 % at ss_hot_lv and 0.699 % at ff_hot_lv.
+
+What is left comes from the kick that SW1 passes to X when it closes on O at the held value. X
+jumps by about a third of the held value, P follows through CAZ, and SW2 returns P's charge into
+VX, whose 8.2 pF is restored only slowly by the divider. At ff_hot_lv, 124 ns into the
+auto-zero, X differed by 0.08 mV and VX by 0.11 mV between the first window and the later ones.
+The copies below were run on the schematic with SM1 and SM2 in place (the figure, then the
+error against the periodic output).
+
+=======================================================  ========  =========  =========
+hdc as edited                                            ss_cold   ss_hot_lv  ff_hot_lv
+=======================================================  ========  =========  =========
+SW2 1.8/0.15 um                                          0.240 %   0.920 %    0.372 %
+SW2 1.8 um, SW1 1.2/0.15 um                              0.162 %   2.892 %    0.166 %
+SW2 1.8 um, SW1 0.6/0.15 um                              0.605 %   21.7 %     1.688 %
+SW2 2.6/0.15 um                                          0.247 %   0.893 %    0.377 %
+SW2 1.8 um, closed from 62.5 ns only (periodic error)    0.306 %   1.194 %    0.546 %
+SW2 1.8 um, 8 pF more on VX inside the cell              0.245 %   0.759 %    0.296 %
+SW2 1.8 um, into an ideal copy of VX (diagnostic)        0.103 %   0.849 %    0.159 %
+=======================================================  ========  =========  =========
+
+A narrower SW1 kicks X less, but below about 1.8 um A2's auto-zero loop rings at ss_hot_lv,
+where O starts 200 mV or more from VX: at 124 ns X was still 0.8 mV from its final value with SW1
+at 1.2 um. More decoupling on VX and a later SW2 did not help.
+
+A2's auto-zero moved to 937.5-125 ns, with SWn open from 875 ns, was tried in copies of the
+bench's phase sources. It read 0.291, 0.432, 0.212, 0.865 and 0.539 % at the five corners with
+the cell of commit a2c59c9, and 0.090, 0.127, 0.939 and 0.206 % at tt, ss_cold, ss_hot_lv and
+ff_hot_lv with SM1 and SM2 added. The sequencer was not changed. SWn would then open on VALID's
+falling edge, the edge at which the ADC samples, and the real-number model holds O only while
+PAZN is high, so its output would fall on that same edge.
+
+68. Sample loop at ss_hot_lv with the full-scale V1
+===================================================
+
+At ss_hot_lv, with V1 201 mV above VX, the 1.1/16 um units carried full scale near saturation
+and O rose 228 mV. The first window after that step ended on a tail of about 80 ns (V 11.5,
+5.0, 2.6 and 1.4 mV short at 150, 200, 250 and 312 ns), while the falling step rang and
+overshot in the windows that followed. A larger Ch damps the falling step but slows the rising
+one, whose slow root is near Ch/g1, and stronger units raise g1 but shrink V's swing, against
+which the leakage at 125 C and the auto-zero's memory are counted. The candidates below were
+run on the schematic with SM1 and SM2 in place (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv).
+
+=============================================  ====== ======= ====== ========= =========
+units, Ch, SW1, SW2                            tt     ss_cold ff_hot ss_hot_lv ff_hot_lv
+=============================================  ====== ======= ====== ========= =========
+1.1/16, 0.53 pF, 2.4 um, 1.8 um                0.068  0.240   0.172  0.920     0.372
+1.1/12, 0.91 pF, 2.4 um, 1.8 um                0.090  0.268   0.242  0.428     0.482
+1.1/12, 0.91 pF, 1.8 um, 1.8 um                0.139  0.210   0.260  0.721     0.393
+1.1/10, 1.0 pF, 1.6 um, 2.6 um                 0.095  0.197   0.306  0.575     0.356
+1.1/10, 1.0 pF, 2.4 um, 2.6 um                 0.078  0.310   0.279  0.292     0.478
+1.1/10, 1.0 pF, 1.8 um, 2.6 um                 0.070  0.231   0.300  0.425     0.397
+1.1/8, 1.2 pF, 2.4 um, 1.8 um                  0.210  0.305   0.461  0.304     0.506
+=============================================  ====== ======= ====== ========= =========
+
+At ss_hot_lv alone, Ch by itself (1.1/16 units) read 1.13, 2.13 and 4.66 % at 0.41, 0.75 and
+1.0 pF, and a resistor of 5, 20 and 50 kohm in series with Ch read 0.78, 1.15 and 1.99 %.
+The sixth row is drawn: units 1.1/10 um, Ch 22 by 22 um (about 1.0 pF), SW1 1.8/0.15 um and SW2
+2.6/0.15 um. SW1's dummy was first scaled to 0.63 um from the 0.84 um measured beside the 2.4 um
+SW1. In copies of the outoffset run at tt, gain code 3, without mismatch (extracted, commit
+9ccf1e9), dummies of 0.5, 0.63 and 0.8 um read +0.43, +1.12 and +2.01 mV at the output, so the
+dummy is now 0.45 um, just above the model bin edge at 0.42 um.
+
+69. Results of the cell with unit switches
+==========================================
+
+``signoff run signoff/hdc.toml`` at commit 1ec49ff passed DRC (KLayout deck and Magic), LVS and
+extraction, and its planted fault short_o_strap was caught by LVS. The settling row stays missed
+at ss_hot_lv and ff_hot_lv. Its figures are listed below (extracted), against the cell of
+commit a2c59c9 on the same bench (schematic, note 66).
+
+=========  ==========  ============  ===============  =============
+corner     figure      long window   periodic output  a2c59c9
+=========  ==========  ============  ===============  =============
+tt         0.066 %     0.056 %       0.066 %          0.857 %
+ss_cold    0.279 %     0.109 %       0.279 %          1.186 %
+ff_hot     0.279 %     0.279 %       0.228 %          0.749 %
+ss_hot_lv  0.600 %     0.313 %       0.600 %          0.888 %
+ff_hot_lv  0.499 %     0.035 %       0.499 %          1.470 %
+=========  ==========  ============  ===============  =============
+
+What is left at ss_hot_lv and ff_hot_lv is the auto-zero kick of note 67 and, at ss_hot_lv, the
+first window's own tail of note 68. The attempts that did not close it are the SW1, SW2, VX and
+timing copies of note 67 and the unit and Ch copies of note 68.
+
+The memory that is left acts on the samples as y(n) = x(n) - e y(n-1). It was read from the
+bench's own runs as the difference between the first window after a step and the periodic
+output, once with the previous level at zero (rising step) and once with it at the other sign
+(falling step). The two readings of e are listed below (extracted, commit 1ec49ff).
+
+=========  ===============  ================
+corner     e, rising step   e, falling step
+=========  ===============  ================
+tt         0.040 %          0.027 %
+ss_cold    0.215 %          0.153 %
+ff_hot     0.161 %          0.126 %
+ss_hot_lv  0.538 %          0.302 %
+ff_hot_lv  0.435 %          0.297 %
+=========  ===============  ================
+
+A linear e is the first-order filter 1/(1 + e z^-1) at 1 MS/s. With e = 0.5 % it moves the gain
+by -0.043 dB at 15.625 kHz and by +0.035 dB at 400 kHz, and the phase by 0.03 and 0.2 degrees,
+so it is a gain and phase error far inside the gain-step and model rows. The two readings differ
+by up to 1.8 times, so e also depends on the level. Taken as e0 + k y, the ss_hot_lv readings
+give k of about 1.1 % per volt, which with V's swing of about 0.1 V there is a second harmonic
+of about -65 dB. The rising reading also holds the first window's own shortfall, so the level
+dependence is overstated.
+
+The stage-side figures with this cell (``signoff sim signoff/baseband.toml``, extracted hdc)
+are listed below. THD was run with the cell of commit 9ccf1e9, whose SW1 dummy was 0.63 um.
+
+=====================================  =====================  =====================
+figure                                 tt                     ss_hot_lv
+=====================================  =====================  =====================
+THD, gain codes 0 and 3                -66.2, -63.9 dB        -57.1, -43.6 dB
+output offset, codes 0 and 3           +0.06, +0.09 mV        +0.14, -0.01 mV
+A2 in sample, codes 0 and 3            91.0, 89.8 deg         73.5, 73.5 deg
+A2 in hold, codes 0 and 3              102.4, 102.4 deg       88.5, 88.4 deg
+A2 in auto-zero, codes 0 and 3         70.2, 70.2 deg         56.1, 56.1 deg
+=====================================  =====================  =====================
+
+The output offsets are without mismatch, and the margins come from the loop-gain bench (A2's
+loops in place, schematic chain with the extracted hdc). THD at ss_hot_lv and gain code 3 still
+misses the -45 dB limit, against -41.7 dB in the last whole run. A2 in auto-zero keeps only 1.1
+degrees over the 55 degree limit at ss_hot_lv, against 74.7 degrees with the cell of note 60.
+A2's auto-zero loop closes through SW1 onto X, and the wider SW2 holds CAZ's far plate at VX
+inside its crossover, as in note 52. SW1 at 2.4 um would give that margin back at the cost of
+more leaking diffusion on X and a larger kick (note 67).
+
+The stage settling row (``signoff sim signoff/baseband.toml settling``, extracted hdc, commit
+1ec49ff) reads 0.603, 0.151, 0.841, 1.310 and 0.179 % at tt, ss_cold, ff_hot, ss_hot_lv and
+ff_hot_lv, against the long window 0.584, 0.151, 0.841, 1.310 and 0.179 %. The cell of commit
+a2c59c9 read 0.756 % at tt on the same deck (0.464 % against the long window), and 0.464, 0.035,
+0.684, 0.394 and 0.188 % against the long window alone in the last whole run. At tt the long window
+and the periodic output now agree within 0.1 mV, and the first window ends 0.14 and 0.27 mV short
+of both on a slow tail that the cell alone does not show (0.066 %). That tail is the chain's V1
+drift after a step (note 27), which stays the same in millivolts while the stronger units take
+V's swing from 61 to 40 mV at tt, so the stage row rose at tt, ff_hot and ss_hot_lv. At ss_hot_lv the first window after the falling step ends 1.2 mV
+above the windows that follow, with V1 from the chain, which the cell alone with an ideal V1
+does not show.
+
+The full-scale levels of the cell's bench were checked against a copy of the stage settling
+run at tt and ss_hot_lv that saves V1, read at the end of windows 4 to 8 after each step. The
+chain's V1 sat -59.5 and +67.9 mV from VX at +FS and -FS at tt, against -54.7 and +61.6 mV in
+the bench, and -131.1 and +232.5 mV at ss_hot_lv against -122.0 and +201.1 mV. The chain's
+output units are still 1/16 um, on the model bin edge, and a unit check at tt gave 4 uA through
+eight such units at +69 and -61 mV, which accounts for the difference at tt. The bench's copies
+are 1.1/16 um, as the v-to-i output units will be.
+
+The switches and the inverters' nMOS are now off the model bin edges: SWn 1.1 um, SW's dummy
+and the two inverter nMOS 0.45 um, SW1's dummy 0.45 um and SM1 and SM2 2 um.

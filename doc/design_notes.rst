@@ -1464,3 +1464,11 @@ are 1.1/16 um, as the v-to-i output units will be.
 
 The switches and the inverters' nMOS are now off the model bin edges: SWn 1.1 um, SW's dummy
 and the two inverter nMOS 0.45 um, SW1's dummy 0.45 um and SM1 and SM2 2 um.
+
+The model bench (``signoff sim signoff/baseband.toml model`` at tt and ss_hot_lv, commit 1ec49ff)
+fails with this cell: it read the hdc units' conductance as 7.6e-13 S at tt, so the model's gain
+was near zero and model_gain read 96.9 dB at tt and 83.7 dB at ss_hot_lv (limit 0.2 dB). Its DC
+fixture holds the hdc with PAZ1 and PAZ2 high, which now opens SM1 and SM2, so M1 carries no
+current there. The fixture needs PAZ1 low in that run, with O held by some other means, or the
+conductance read in the sample phase of the path run. Its Ch of 0.53 pF is also a fixed value
+in the bench, where the cell now has about 1.0 pF. Neither was changed here.

@@ -42,12 +42,12 @@ xdc   VDD   VSS   VX    VCM   IBS   S1    IN    SAMP  SGATE dcsink
 xcaz  X1    P1                sky130_fd_pr__cap_mim_m3_1 w=38   l=38
 
 * normal path
-xsn   P1    PVAZN S1    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsn   P1    PVAZN S1    VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.32  as=0.32  pd=2.78  ps=2.78
 
 * auto-zero pair: xsa is wide for the auto-zero loop's margin (its
 * on-resistance with 2 pF on X1 is a pole in that loop)
 xsa   V1    PVAZ  X1    VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsb   P1    PVAZ  VX    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsb   P1    PVAZ  VX    VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.32  as=0.32  pd=2.78  ps=2.78
 
 * Half-width dummy on X1, shorted, turns on when PVAZN rises (750 ns)
 * while X1 is still isolated, and takes back the charge that xsa left
@@ -68,14 +68,14 @@ xmocd VDD   VSS   S1    V1    EN1   EN2   EN3   mocd
 * would load S2, the sampling node of hdc, with 3.7 pF and slow its
 * settling to about 150 ns, and the copy is sampled long after any
 * high-frequency error has gone
-xo1   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo2   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo3   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo4   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo5   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo6   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo7   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo8   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1    l=16   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xo1   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo2   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo3   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo4   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo5   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo6   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo7   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
+xo8   V1    VDD   OUT   VSS  sky130_fd_pr__nfet_01v8     w=1.1  l=16   ad=0.32  as=0.32  pd=2.78  ps=2.78
 
 * estimated wire loads, the op-amp output's among them
 cw1   S1    VSS   20f

@@ -1,12 +1,14 @@
-* thd: whole chain, 15.625 kHz at 400 mVpp out, 128 coherent held samples
+* thd: whole chain, 400 mVpp out, 128 coherent held samples
 .include $ROOT/benches/chain.inc
 
 * gain pins from the gain code
 vg1    g1     0      {vdd*floor(gcode/2)}
 vg0    g0     0      {vdd*(gcode-2*floor(gcode/2))}
 
-* 15.625 kHz is 2 cycles in 128 samples at 1 MS/s; 200 mV peak out
-vsig   vsrc   vcm    sin(0 {0.2/2**gcode} 15.625k 2u)
+* 15.625 kHz is 2 cycles in 128 samples at 1 MS/s; 200 mV peak out.
+* make thd-freq sets ftone to other whole numbers of cycles.
+.param ftone = 15.625k
+vsig   vsrc   vcm    sin(0 {0.2/2**gcode} {ftone} 2u)
 rs     vsrc   vin    1k
 
 .control

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # spectrum.py   coherent FFT of held samples
 # ------------------------------------------------------------------
+import math
+
 import numpy as np
 
 from measure.command import MeasureError
@@ -22,9 +24,18 @@ def largest_bin(samples):
     return 1 + int(np.argmax(amplitudes(samples)[1:]))
 
 
+def harmonic_bins(fundamental, count):
+    # Harmonic h of a coherent tone in bin m lands in bin h m modulo the
+    # sample count, folded about Nyquist. The folded bins are exactly the
+    # multiples of gcd(m, count), so every one of them but DC and the
+    # fundamental is read once, whichever harmonic aliased into it.
+    step = math.gcd(fundamental, count)
+    return [index for index in range(step, count // 2 + 1, step) if index != fundamental]
+
+
 def thd_db(samples, fundamental):
     amplitude = amplitudes(samples)
-    harmonics = amplitude[2 * fundamental::fundamental]
+    harmonics = amplitude[harmonic_bins(fundamental, len(samples))]
     return 10 * np.log10(np.sum(harmonics**2) / amplitude[fundamental] ** 2)
 
 

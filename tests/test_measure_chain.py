@@ -144,6 +144,50 @@ def test_thd_rejects_incoherent_tone(tmp_path):
     fails(run("measure.thd", tmp_path, SIGNOFF_GCODE=3), "bin 3, not bin 2")
 
 
+@pytest.mark.parametrize("fifth_db", [-60, -50])
+def test_thd_reads_aliased_harmonics(tmp_path, fifth_db):
+    # 25 cycles in 128 samples: the third harmonic folds to bin 53, the
+    # fifth to bin 3
+    tone = 25 * THD_TONE / 2
+    second, third = 0.2 * 10 ** (-50 / 20), 0.2 * 10 ** (-47 / 20)
+    fifth = 0.2 * 10 ** (fifth_db / 20)
+
+    def distorted(inputs, angles):
+        return (-8 * inputs + second * np.sin(2 * angles) + third * np.cos(3 * angles)
+                + fifth * np.sin(5 * angles))
+
+    write_chain(tmp_path / "thd.dat", 150, tone, 0.025, distorted)
+    expected = 10 * np.log10((second**2 + third**2 + fifth**2) / 0.2**2)
+    result = figures(run("measure.thd", tmp_path, SIGNOFF_GCODE=3, SIGNOFF_FTONE=tone))
+    assert result["thd_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_counts_only_bins_a_harmonic_can_reach(tmp_path):
+    # a tone in bin 2 has its harmonics in even bins alone, so an error
+    # in bin 3 is not distortion; with 25 cycles every bin is a harmonic's
+    spur = 0.2 * 10 ** (-40 / 20)
+
+    def with_spur(cycles):
+        return lambda inputs, angles: -8 * inputs + spur * np.sin(1.5 * angles * 2 / cycles)
+
+    write_chain(tmp_path / "thd.dat", 150, THD_TONE, 0.025, with_spur(2))
+    assert figures(run("measure.thd", tmp_path, SIGNOFF_GCODE=3))["thd_db"] < -100
+    tone = 25 * THD_TONE / 2
+    write_chain(tmp_path / "thd.dat", 150, tone, 0.025, with_spur(25))
+    result = figures(run("measure.thd", tmp_path, SIGNOFF_GCODE=3, SIGNOFF_FTONE=tone))
+    assert result["thd_db"] == pytest.approx(-40, abs=0.1)
+
+
+def test_thd_tone_must_be_coherent(tmp_path):
+    write_chain(tmp_path / "thd.dat", 150, 150e3, 0.025, inverting(8))
+    fails(run("measure.thd", tmp_path, SIGNOFF_GCODE=3, SIGNOFF_FTONE=150e3),
+          "makes 19.2000 cycles in 128 samples (not coherent)")
+    fails(run("measure.thd", tmp_path, SIGNOFF_GCODE=3, SIGNOFF_FTONE=600e3),
+          "SIGNOFF_FTONE must lie between 0 and 500000 Hz")
+    fails(run("measure.thd", tmp_path, SIGNOFF_GCODE=3, SIGNOFF_FTONE="fast"),
+          "SIGNOFF_FTONE is not a number")
+
+
 def test_thd_unusable_inputs(tmp_path):
     fails(run("measure.thd", tmp_path, SIGNOFF_GCODE=3), "thd.dat: file not found")
     write_chain(tmp_path / "thd.dat", 150, THD_TONE, 0.025, inverting(8), drop="v(valid)")

@@ -9,7 +9,7 @@ BENCH       ?= function
 CORNER      ?= tt
 
 .PHONY: all setup rtl layout picture test pytest signoff sim demo demo-plot offset-rs records \
-        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq \
+        crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq thd-freq \
         plots timing-plot gainstep-plot settling-plot loopgain-plot gainfreq-plot model-thd-plot logic logic-bench \
         flow model-params model-thd model-bode model-sndr clean
 
@@ -195,6 +195,18 @@ gainfreq: rtl layout
 	$(call record,gainfreq bench at tt at gain codes 0 and 3,\
 	  $(SIM) gainfreq --corner tt --at gcode=$(ENDS) --at ftone=$(TONES) \
 	      --out build/records/gainfreq || echo "exit status $$?")
+
+# THD against the tone frequency up to 200 kHz at gain code 3. Each tone
+# is a whole number of cycles in the 128 samples (7812.5 Hz a cycle),
+# and the plot is drawn from the record.
+THD_CORNERS = tt,ss_hot_lv
+THD_TONES   = 15625,46875,78125,109375,148437.5,171875,195312.5
+
+thd-freq: rtl layout
+	$(call record,thd bench at tt and ss_hot_lv at gain code 3 with the tone frequency swept,\
+	  $(SIM) thd --corner $(THD_CORNERS) --at gcode=3 --at ftone=$(THD_TONES) \
+	      --out build/records/thd-freq || echo "exit status $$?")
+	python3 scripts/plot_thd_freq.py doc/records/thd-freq.txt doc/img/thd_freq.png
 
 # ------------------------------------------------------------------
 # Datasheet plots

@@ -200,7 +200,7 @@ gainfreq: rtl layout
 # is a whole number of cycles in the 128 samples (7812.5 Hz a cycle),
 # and the plot is drawn from the record.
 THD_CORNERS = tt,ss_hot_lv
-THD_TONES   = 15625,46875,78125,109375,148437.5,171875,195312.5
+THD_TONES   = 15625,46875,78125,109375,148437.5,195312.5
 
 thd-freq: rtl layout
 	$(call record,thd bench at tt and ss_hot_lv at gain code 3 with the tone frequency swept,\

@@ -1255,3 +1255,63 @@ The op-amp change was not made. The op-amp cell is also the schematic of A2, whi
 hdc, so the pair needs its own n-well tied to the tail in the drawing and a new LVS match. When
 it is made, the well's capacitance to the substrate loads the tail node, and the loop-gain,
 settling, THD and offset rows must be run again, because the pair loses its body effect.
+
+74. A1's loop at 18 dB with units on the bin edge
+=================================================
+
+The thd bench read -41.7 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracted hdc, commit
+a2c59c9). A copy of that run which saves S1, V1, X1, P1, S2, O and VX (extracted hdc, run with
+``ngspice -b`` in its folder) read -42.2 dB. At the end of the sample window the second harmonic
+of S1 against VX was 72 uV and S1's harmonics together were -49.0 dB against the 24.5 mV input,
+while S2 carried 88, 90 and 107 uV at the second to fourth harmonics. Both come from V1, which
+starts each normal phase at VX after A1's auto-zero and must climb 200 mV at -FS. After the
+normal path closed at 750 ns, V1's deficit fell with a time constant of 140 to 160 ns, and
+S1 was up to 0.42 mV from VX at the window's end in the periods after -FS.
+
+The slow constant is A1's crossover times the feedback factor from V1 to S1, and at -FS that
+factor is the drain conductance of the single divider unit against Rin, the unit's source
+conductance and the sink. With the unit at 0.53 uA, 0.225 V across it, its gate at 1.4 V and
+its source at VX (ss, 125 C, operating point of the kit device alone), the 1.0/16 um unit reads
+gds 1.35 uS with VDSAT 0.376 V. At 1.1/16 um it carries the same current with 0.192 V across it
+and reads gds 1.84 uS, so the factor rises by about a third. The divider and output units are now
+1.1/16 um, which also takes them off the kit's bin edge at W = 1 um (the two widths fall in
+different model bins), and xsn, xsb and the divider's lead-capacitor switches moved to 1.1 and
+0.45 um for the same reason.
+
+In a copy of the same deck with the wider units, V1's deficit fell with 114 to 124 ns. S1 still
+reached 0.41 mV from VX after -FS, but its second harmonic fell to 45 uV and its harmonics together
+to -53.9 dB, and the held output read -47.1 dB.
+The thd bench read -46.9 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracted hdc, commit
+985a5a0). Notes 75 and 76 give the two other attempts, neither of which was kept.
+
+75. V1 held through A1's auto-zero
+==================================
+
+A capacitor CV (28 by 28 um, about 1.6 pF) was placed from V1 to a node B1. Outside the auto-zero
+B1 was tied to a reference by a switch on PVAZN, and in the auto-zero xsa joined B1 to X1 in place
+of V1, so that A1 closed its auto-zero loop through CV and V1 stayed near the level of the last
+sample instead of returning to VX. The figures are from copies of the thd deck at ss_hot_lv, gain
+code 3, with the wider units of note 74 (extracted hdc).
+
+* B1 on VX outside the auto-zero: V1 stayed within 25 mV of its sample level through the
+  auto-zero, but the held output read -32.4 dB. CV carries CV dV1/dt into VX, about 22 fC a
+  period at full scale, and VX read a fundamental of 1.55 mV and a second harmonic of 0.46 mV at
+  the VALID fall, against 0.10 and 0.07 mV without CV. VX is the reference of A3 and of O.
+* B1 on S1 outside the auto-zero: -36.4 dB. CV then lies across the single divider unit, and with
+  the unit's drain conductance at -FS (note 74) it makes a pole of about 0.8 us in the signal
+  path whose corner moves with the level. V1's fundamental lagged by a further 3 degrees at
+  15.6 kHz and the output's second harmonic rose to 2.7 mV.
+
+A reference that takes CV's charge without moving VX or S1 would need a source of its own at VX,
+which the stage does not have, so the hold was not kept.
+
+76. Shorter auto-zero of A1
+===========================
+
+A copy of the sequencer with A1's auto-zero from 562.5 to 625 ns and the normal path closed at
+687.5 ns, every edge still break-before-make, gave the loop 62.5 ns more before the sample. In a
+copy of the thd deck at ss_hot_lv, gain code 3, with the wider units (extracted hdc), the held
+output read -34.5 dB. P1 returns to VX through xsb while X1 follows V1, and at the end of the
+62.5 ns auto-zero P1 was still 4.1 mV below VX. CAZ1 stored that error, and S1 sat 3.7 mV from VX
+at the end of the next window. A1's phases were left at 500 to 750 ns with the auto-zero pair
+closed from 562.5 to 687.5 ns.

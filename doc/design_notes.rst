@@ -1284,6 +1284,33 @@ to -53.9 dB, and the held output read -47.1 dB.
 The thd bench read -46.9 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracted hdc, commit
 985a5a0). Notes 75 and 76 give the two other attempts, neither of which was kept.
 
+With the wider units the benches read as listed below (``signoff sim``, extracted hdc, commit
+985a5a0 for the first row and 11f8f60 for the others, whose cells are the same). The offset
+figures are without mismatch.
+
+=========  ============  =========  ==========================================================
+bench      corner        gain code  figure
+=========  ============  =========  ==========================================================
+thd        ss_hot_lv     0 to 3     -54.3, -53.4, -51.4 and -46.9 dB, gain error 0.16, 0.12,
+                                    0.07 and 0.03 dB
+thd        tt            0 and 3    -63.0 and -64.0 dB, gain error 0.22 and 0.17 dB
+thd        ss_cold       0 and 3    -65.8 and -71.6 dB, gain error 0.21 and 0.18 dB
+thd        ff_hot        0 and 3    -65.2 and -65.2 dB, gain error 0.22 and 0.16 dB
+thd        ff_hot_lv     0 and 3    -62.8 and -57.1 dB, gain error 0.26 and 0.27 dB
+function   tt            0 and 3    2.94 and 3.51 %
+function   ss_hot_lv     0 and 3    1.85 and 0.89 %
+offset     tt, ss_hot_lv 3          -0.019 and 0.013 mV
+loopgain   ss_hot_lv     0 to 3     lowest 58.6, 58.2, 57.9 and 57.8 deg (A2 in sample); A1
+                                    normal 60.2, 69.3, 76.5 and 81.0 deg, A1 in auto-zero 74.6
+                                    to 80.2 deg
+loopgain   tt            0 and 3    lowest 71.8 deg
+gainstep   tt, ss_hot_lv            0.062 and 0.255 %
+=========  ============  =========  ==========================================================
+
+The offset without mismatch moved from 0.25 mV at tt (offset-rs record) to -0.02 mV. xsn and xsb
+carry a tenth more channel charge at 1.1 um, but the shift was not traced to either of them. The
+mismatch samples of the offset row were not run on these cells.
+
 75. V1 held through A1's auto-zero
 ==================================
 
@@ -1315,3 +1342,35 @@ output read -34.5 dB. P1 returns to VX through xsb while X1 follows V1, and at t
 62.5 ns auto-zero P1 was still 4.1 mV below VX. CAZ1 stored that error, and S1 sat 3.7 mV from VX
 at the end of the next window. A1's phases were left at 500 to 750 ns with the auto-zero pair
 closed from 562.5 to 687.5 ns.
+
+77. THD against tone frequency
+==============================
+
+The thd bench takes the tone frequency as the parameter ftone (15.625 kHz unless set). The tone
+must make a whole number of cycles in the 128 samples at 1 MS/s, a multiple of 7812.5 Hz, or the
+measurement stops. Harmonic h of a tone in bin m lies in bin h m modulo 128, folded about bin 64,
+so the harmonics that alias are read in their folded bins. Those bins are exactly the multiples
+of the greatest common divisor of m and 128, and the THD sums every one of them except DC and the
+fundamental. At 15.625 kHz (bin 2) that is the even bins 4 to 64, as before. For a tone in an
+odd bin every other bin holds some harmonic, so the figure there also counts any error of the
+held samples that is not periodic with the tone.
+
+``make thd-freq`` (commit 11f8f60, extracted hdc, gain code 3) read the figures below, and
+scripts/plot_thd_freq.py draws them in doc/img/thd_freq.png from the record.
+
+==========  =========  =========  =============================================
+tone (kHz)  tt         ss_hot_lv  ss_hot_lv, 2nd and 3rd harmonic
+==========  =========  =========  =============================================
+15.625      -64.0 dB   -46.9 dB   -48.9 and -52.6 dB
+46.875      -64.1 dB   -43.8 dB   -46.3 and -48.1 dB
+78.125      -63.1 dB   -42.1 dB   -45.9 and -44.8 dB
+109.375     -61.0 dB   -39.5 dB   -42.8 and -42.6 dB
+148.4375    -58.4 dB   -36.9 dB   -39.4 and -40.8 dB
+195.3125    -56.0 dB   -34.5 dB   -36.6 and -39.4 dB
+==========  =========  =========  =============================================
+
+At 148 kHz the chain read -58.4 and -36.9 dB against -55.3 and -33.4 dB with the units at 1 um.
+Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the error follows the
+input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
+in which A1's normal path is open, and that is one such term, but the rise was not traced, and
+the row itself is taken at 15.625 kHz.

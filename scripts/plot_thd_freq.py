@@ -77,7 +77,8 @@ def main():
                   markersize=4, label=f"{corner}, code {code} ({6 * code} dB)")
         for hertz, decibels, error in points:
             print(f"{corner} code {code} {hertz:9.1f} Hz: THD {decibels:.1f} dB, gain error {error:.3f} dB")
-    axis.axhline(LIMIT_DB, color="0.4", linestyle="--", linewidth=1, label=f"limit {LIMIT_DB} dB")
+    axis.axhline(LIMIT_DB, color="0.4", linestyle="--", linewidth=1,
+                 label=f"row limit at 15.625 kHz, {LIMIT_DB} dB")
     axis.set_xlabel("tone frequency (kHz)")
     axis.set_ylabel("THD (dB)")
     axis.set_title(f"THD at 400 mVpp out, 128 coherent held samples\nthd bench, commit {made}, "

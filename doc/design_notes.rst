@@ -1369,7 +1369,6 @@ tone (kHz)  tt         ss_hot_lv  ss_hot_lv, 2nd and 3rd harmonic
 195.3125    -56.0 dB   -34.5 dB   -36.6 and -39.4 dB
 ==========  =========  =========  =============================================
 
-At 148 kHz the chain read -58.4 and -36.9 dB against -55.3 and -33.4 dB with the units at 1 um.
 Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the error follows the
 input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
 in which A1's normal path is open, and that is one such term, but the rise was not traced, and

@@ -1285,7 +1285,8 @@ The thd bench read -46.9 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracte
 985a5a0). Notes 75 and 76 give the two other attempts, neither of which was kept.
 
 With the wider units the benches read as listed below (``signoff sim``, extracted hdc, commit
-985a5a0 for the first row and 11f8f60 for the others, whose cells are the same). The offset
+985a5a0 for the first row, 4cf83cc for codes 1 and 2 away from ss_hot_lv and 11f8f60 for the
+others, whose cells are the same). The offset
 figures are without mismatch.
 
 =========  ============  =========  ==========================================================
@@ -1297,6 +1298,9 @@ thd        tt            0 and 3    -63.0 and -64.0 dB, gain error 0.22 and 0.17
 thd        ss_cold       0 and 3    -65.8 and -71.6 dB, gain error 0.21 and 0.18 dB
 thd        ff_hot        0 and 3    -65.2 and -65.2 dB, gain error 0.22 and 0.16 dB
 thd        ff_hot_lv     0 and 3    -62.8 and -57.1 dB, gain error 0.26 and 0.27 dB
+thd        tt, ss_cold,  1 and 2    -64.1 and -63.7, -68.8 and -72.3, -64.2 and -62.8,
+           ff_hot,                  -68.1 and -64.3 dB, gain error 0.19 to 0.25 dB
+           ff_hot_lv
 function   tt            0 and 3    2.94 and 3.51 %
 function   ss_hot_lv     0 and 3    1.85 and 0.89 %
 offset     tt, ss_hot_lv 3          -0.019 and 0.013 mV

@@ -1286,30 +1286,29 @@ The thd bench read -46.9 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracte
 
 With the wider units the benches read as listed below (``signoff sim``, extracted hdc, commit
 985a5a0 for the first row, 4cf83cc for codes 1 and 2 away from ss_hot_lv and 11f8f60 for the
-others, whose cells are the same). The offset
-figures are without mismatch.
+others, whose cells are the same). The offset figures are without mismatch.
 
-=========  ============  =========  ==========================================================
-bench      corner        gain code  figure
-=========  ============  =========  ==========================================================
-thd        ss_hot_lv     0 to 3     -54.3, -53.4, -51.4 and -46.9 dB, gain error 0.16, 0.12,
-                                    0.07 and 0.03 dB
-thd        tt            0 and 3    -63.0 and -64.0 dB, gain error 0.22 and 0.17 dB
-thd        ss_cold       0 and 3    -65.8 and -71.6 dB, gain error 0.21 and 0.18 dB
-thd        ff_hot        0 and 3    -65.2 and -65.2 dB, gain error 0.22 and 0.16 dB
-thd        ff_hot_lv     0 and 3    -62.8 and -57.1 dB, gain error 0.26 and 0.27 dB
-thd        tt, ss_cold,  1 and 2    -64.1 and -63.7, -68.8 and -72.3, -64.2 and -62.8,
-           ff_hot,                  -68.1 and -64.3 dB, gain error 0.19 to 0.25 dB
+=========  ===============  =========  ==========================================================
+bench      corner           gain code  figure
+=========  ===============  =========  ==========================================================
+thd        ss_hot_lv        0 to 3     -54.3, -53.4, -51.4 and -46.9 dB, gain error 0.16, 0.12,
+                                       0.07 and 0.03 dB
+thd        tt               0 and 3    -63.0 and -64.0 dB, gain error 0.22 and 0.17 dB
+thd        ss_cold          0 and 3    -65.8 and -71.6 dB, gain error 0.21 and 0.18 dB
+thd        ff_hot           0 and 3    -65.2 and -65.2 dB, gain error 0.22 and 0.16 dB
+thd        ff_hot_lv        0 and 3    -62.8 and -57.1 dB, gain error 0.26 and 0.27 dB
+thd        tt, ss_cold,     1 and 2    -64.1 and -63.7, -68.8 and -72.3, -64.2 and -62.8,
+           ff_hot,                     -68.1 and -64.3 dB, gain error 0.19 to 0.25 dB
            ff_hot_lv
-function   tt            0 and 3    2.94 and 3.51 %
-function   ss_hot_lv     0 and 3    1.85 and 0.89 %
-offset     tt, ss_hot_lv 3          -0.019 and 0.013 mV
-loopgain   ss_hot_lv     0 to 3     lowest 58.6, 58.2, 57.9 and 57.8 deg (A2 in sample); A1
-                                    normal 60.2, 69.3, 76.5 and 81.0 deg, A1 in auto-zero 74.6
-                                    to 80.2 deg
-loopgain   tt            0 and 3    lowest 71.8 deg
-gainstep   tt, ss_hot_lv            0.062 and 0.255 %
-=========  ============  =========  ==========================================================
+function   tt               0 and 3    2.94 and 3.51 %
+function   ss_hot_lv        0 and 3    1.85 and 0.89 %
+offset     tt, ss_hot_lv    3          -0.019 and 0.013 mV
+loopgain   ss_hot_lv        0 to 3     lowest 58.6, 58.2, 57.9 and 57.8 deg (A2 in sample); A1
+                                       normal 60.2, 69.3, 76.5 and 81.0 deg, A1 in auto-zero 74.6
+                                       to 80.2 deg
+loopgain   tt               0 and 3    lowest 71.8 deg
+gainstep   tt, ss_hot_lv               0.062 and 0.255 %
+=========  ===============  =========  ==========================================================
 
 The offset without mismatch moved from 0.25 mV at tt (offset-rs record) to -0.02 mV. xsn and xsb
 carry a tenth more channel charge at 1.1 um, but the shift was not traced to either of them. The

@@ -1629,3 +1629,124 @@ are kept. They carry no current.
 
 The supply testbench at tt reads 356.3 uA with the cells of commit a2c59c9, 349.7 uA
 without the copy, and 354.5 uA with the VX divider of note 72 as well.
+
+74. A1's loop at 18 dB with units on the bin edge
+=================================================
+
+The thd bench read -41.7 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracted hdc, commit
+a2c59c9). A copy of that run which saves S1, V1, X1, P1, S2, O and VX (extracted hdc, run with
+``ngspice -b`` in its folder) read -42.2 dB. At the end of the sample window the second harmonic
+of S1 against VX was 72 uV and S1's harmonics together were -49.0 dB against the 24.5 mV input,
+while S2 carried 88, 90 and 107 uV at the second to fourth harmonics. Both come from V1, which
+starts each normal phase at VX after A1's auto-zero and must climb 200 mV at -FS. After the
+normal path closed at 750 ns, V1's deficit fell with a time constant of 140 to 160 ns, and
+S1 was up to 0.42 mV from VX at the window's end in the periods after -FS.
+
+The slow constant is A1's crossover times the feedback factor from V1 to S1, and at -FS that
+factor is the drain conductance of the single divider unit against Rin, the unit's source
+conductance and the sink. With the unit at 0.53 uA, 0.225 V across it, its gate at 1.4 V and
+its source at VX (ss, 125 C, operating point of the kit device alone), the 1.0/16 um unit reads
+gds 1.35 uS with VDSAT 0.376 V. At 1.1/16 um it carries the same current with 0.192 V across it
+and reads gds 1.84 uS, so the factor rises by about a third. The divider and output units are now
+1.1/16 um, which also takes them off the kit's bin edge at W = 1 um (the two widths fall in
+different model bins), and xsn, xsb and the divider's lead-capacitor switches moved to 1.1 and
+0.45 um for the same reason.
+
+In a copy of the same deck with the wider units, V1's deficit fell with 114 to 124 ns. S1 still
+reached 0.41 mV from VX after -FS, but its second harmonic fell to 45 uV and its harmonics together
+to -53.9 dB, and the held output read -47.1 dB.
+The thd bench read -46.9 dB at ss_hot_lv, gain code 3 (``signoff sim``, extracted hdc, commit
+985a5a0). Notes 75 and 76 give the two other attempts, neither of which was kept.
+
+With the wider units the benches read as listed below (``signoff sim``, extracted hdc, commit
+985a5a0 for the first row, 4cf83cc for codes 1 and 2 away from ss_hot_lv and 11f8f60 for the
+others, whose cells are the same). The offset figures are without mismatch.
+
+=========  ===============  =========  ==========================================================
+bench      corner           gain code  figure
+=========  ===============  =========  ==========================================================
+thd        ss_hot_lv        0 to 3     -54.3, -53.4, -51.4 and -46.9 dB, gain error 0.16, 0.12,
+                                       0.07 and 0.03 dB
+thd        tt               0 and 3    -63.0 and -64.0 dB, gain error 0.22 and 0.17 dB
+thd        ss_cold          0 and 3    -65.8 and -71.6 dB, gain error 0.21 and 0.18 dB
+thd        ff_hot           0 and 3    -65.2 and -65.2 dB, gain error 0.22 and 0.16 dB
+thd        ff_hot_lv        0 and 3    -62.8 and -57.1 dB, gain error 0.26 and 0.27 dB
+thd        tt, ss_cold,     1 and 2    -64.1 and -63.7, -68.8 and -72.3, -64.2 and -62.8,
+           ff_hot,                     -68.1 and -64.3 dB, gain error 0.19 to 0.25 dB
+           ff_hot_lv
+function   tt               0 and 3    2.94 and 3.51 %
+function   ss_hot_lv        0 and 3    1.85 and 0.89 %
+offset     tt, ss_hot_lv    3          -0.019 and 0.013 mV
+loopgain   ss_hot_lv        0 to 3     lowest 58.6, 58.2, 57.9 and 57.8 deg (A2 in sample); A1
+                                       normal 60.2, 69.3, 76.5 and 81.0 deg, A1 in auto-zero 74.6
+                                       to 80.2 deg
+loopgain   tt               0 and 3    lowest 71.8 deg
+gainstep   tt, ss_hot_lv               0.062 and 0.255 %
+=========  ===============  =========  ==========================================================
+
+The offset without mismatch moved from 0.25 mV at tt (offset-rs record) to -0.02 mV. xsn and xsb
+carry a tenth more channel charge at 1.1 um, but the shift was not traced to either of them. The
+mismatch samples of the offset row were not run on these cells.
+
+75. V1 held through A1's auto-zero
+==================================
+
+A capacitor CV (28 by 28 um, about 1.6 pF) was placed from V1 to a node B1. Outside the auto-zero
+B1 was tied to a reference by a switch on PVAZN, and in the auto-zero xsa joined B1 to X1 in place
+of V1, so that A1 closed its auto-zero loop through CV and V1 stayed near the level of the last
+sample instead of returning to VX. The figures are from copies of the thd deck at ss_hot_lv, gain
+code 3, with the wider units of note 74 (extracted hdc).
+
+* B1 on VX outside the auto-zero: V1 stayed within 25 mV of its sample level through the
+  auto-zero, but the held output read -32.4 dB. CV carries CV dV1/dt into VX, about 22 fC a
+  period at full scale, and VX read a fundamental of 1.55 mV and a second harmonic of 0.46 mV at
+  the VALID fall, against 0.10 and 0.07 mV without CV. VX is the reference of A3 and of O.
+* B1 on S1 outside the auto-zero: -36.4 dB. CV then lies across the single divider unit, and with
+  the unit's drain conductance at -FS (note 74) it makes a pole of about 0.8 us in the signal
+  path whose corner moves with the level. V1's fundamental lagged by a further 3 degrees at
+  15.6 kHz and the output's second harmonic rose to 2.7 mV.
+
+A reference that takes CV's charge without moving VX or S1 would need a source of its own at VX,
+which the stage does not have, so the hold was not kept.
+
+76. Shorter auto-zero of A1
+===========================
+
+A copy of the sequencer with A1's auto-zero from 562.5 to 625 ns and the normal path closed at
+687.5 ns, every edge still break-before-make, gave the loop 62.5 ns more before the sample. In a
+copy of the thd deck at ss_hot_lv, gain code 3, with the wider units (extracted hdc), the held
+output read -34.5 dB. P1 returns to VX through xsb while X1 follows V1, and at the end of the
+62.5 ns auto-zero P1 was still 4.1 mV below VX. CAZ1 stored that error, and S1 sat 3.7 mV from VX
+at the end of the next window. A1's phases were left at 500 to 750 ns with the auto-zero pair
+closed from 562.5 to 687.5 ns.
+
+77. THD against tone frequency
+==============================
+
+The thd bench takes the tone frequency as the parameter ftone (15.625 kHz unless set). The tone
+must make a whole number of cycles in the 128 samples at 1 MS/s, a multiple of 7812.5 Hz, or the
+measurement stops. Harmonic h of a tone in bin m lies in bin h m modulo 128, folded about bin 64,
+so the harmonics that alias are read in their folded bins. Those bins are exactly the multiples
+of the greatest common divisor of m and 128, and the THD sums every one of them except DC and the
+fundamental. At 15.625 kHz (bin 2) that is the even bins 4 to 64, as before. For a tone in an
+odd bin every other bin holds some harmonic, so the figure there also counts any error of the
+held samples that is not periodic with the tone.
+
+``make thd-freq`` (commit 11f8f60, extracted hdc, gain code 3) read the figures below, and
+scripts/plot_thd_freq.py draws them in doc/img/thd_freq.png from the record.
+
+==========  =========  =========  =============================================
+tone (kHz)  tt         ss_hot_lv  ss_hot_lv, 2nd and 3rd harmonic
+==========  =========  =========  =============================================
+15.625      -64.0 dB   -46.9 dB   -48.9 and -52.6 dB
+46.875      -64.1 dB   -43.8 dB   -46.3 and -48.1 dB
+78.125      -63.1 dB   -42.1 dB   -45.9 and -44.8 dB
+109.375     -61.0 dB   -39.5 dB   -42.8 and -42.6 dB
+148.4375    -58.4 dB   -36.9 dB   -39.4 and -40.8 dB
+195.3125    -56.0 dB   -34.5 dB   -36.6 and -39.4 dB
+==========  =========  =========  =============================================
+
+Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the error follows the
+input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
+in which A1's normal path is open, and that is one such term, but the rise was not traced, and
+the row itself is taken at 15.625 kHz.

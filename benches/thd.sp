@@ -14,7 +14,7 @@ rs     vsrc   vin    1k
 .control
 set num_threads=1
 save v(vin) v(vcm) v(vout) v(ps) v(valid)
-tran 2n 150u
+tran 2n 147.4u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(vin) v(vcm) v(vout) v(ps) v(valid)

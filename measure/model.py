@@ -24,7 +24,7 @@ PARAMETERS = ("VCM", "VX", "RIN", "RF", "G_DIV", "G_HDC", "INV_A1_CODE0", "INV_A
 # output offset is a fraction of a millivolt, datasheet section 5), and
 # a round i-to-v time constant, which the gain does not see because VOUT
 # is read 375 ns after the window.
-FIXED = {"CH": 0.53e-12, "CAZ1": 2.9e-12, "CAZ2": 2.1e-12, "VOS_A1": 0.0, "VOS_A2": 0.0,
+FIXED = {"CH": 1.0e-12, "CAZ1": 2.9e-12, "CAZ2": 2.1e-12, "VOS_A1": 0.0, "VOS_A2": 0.0,
          "TAU_OUT": 20.0}
 
 
@@ -93,6 +93,12 @@ def curvature(place, code):
     return ((about_vx("s1", "p") + about_vx("s1", "m")) / 2 - about_vx("s1", "z")) / spread
 
 
+def hdc_unit(place):
+    """One M1 unit's conductance from its current at the two quarter-scale levels of code 0."""
+    drop = (place["s2_sa0"] - place["o_sa0"]) - (place["s2_sb0"] - place["o_sb0"])
+    return ratio(place["ihdc_sa0"] - place["ihdc_sb0"], drop, "M1") / 8
+
+
 def parameters(dc, place, temp):
     """Model parameters from the DC runs of the blocks and the run of the path in place."""
     if not dc["g_code0"] > dc["g_code3"] > 0:
@@ -100,7 +106,7 @@ def parameters(dc, place, temp):
 
     # Rin from the ratio of its drop to the divider's at two codes, so the
     # DC sink's conductance at S1 drops out
-    found = {"VCM": dc["vcm"], "VX": dc["vx"], "RF": dc["rf"], "G_DIV": dc["g_code3"], "G_HDC": dc["g_hdc8"] / 8,
+    found = {"VCM": dc["vcm"], "VX": dc["vx"], "RF": dc["rf"], "G_DIV": dc["g_code3"], "G_HDC": hdc_unit(place),
              "RIN": (dc["rin_g0"] - dc["rin_g3"]) / (dc["g_code0"] - dc["g_code3"])}
 
     # Op-amps as they act in place, at the window's end and the VALID fall,
@@ -199,11 +205,6 @@ xvtoi0 vdd 0 vx vcm in0 s20 ia ie vdd vdd vdd vdd 0 vtoi
 vin0   in0    vcm    0
 vs20   s20    vx     0
 
-* hdc with A2 in auto-zero, so O rests at VX: M1 from IN
-xhdc   vdd 0 vx hin hout ib2 vdd vdd 0 0 hdc
-vhin   hin    vx     0
-vhout  hout   vx     0
-
 * i-to-v with a current into S3
 xitov  vdd 0 vx vcm s3 vout ib3 ib6 itov
 iin    0      s3     0
@@ -245,12 +246,6 @@ let model_rin_g0 = real((v(in0) - v(xvtoi0.xcore.s1)) / (v(xvtoi0.xcore.s1) - v(
 echo "model_rin_g0 = $&model_rin_g0"
 alter @vin0[acmag] = 0
 
-alter @vhin[acmag] = 1
-ac lin 1 1 1
-let model_g_hdc8 = real(-i(vhin) / (v(hin) - v(xhdc.o)))
-echo "model_g_hdc8 = $&model_g_hdc8"
-alter @vhin[acmag] = 0
-
 alter @iin[acmag] = 1
 ac lin 1 1 1
 let model_rf = real(v(s3) - v(vout))
@@ -269,7 +264,7 @@ echo "model_vout_min = $&model_vout_min"
 .end
 """
 
-DC_NAMES = ("vx", "vcm", "vout0", "g_code3", "g_code0", "rin_g3", "rin_g0", "g_hdc8", "rf", "a3_dc",
+DC_NAMES = ("vx", "vcm", "vout0", "g_code3", "g_code0", "rin_g3", "rin_g0", "rf", "a3_dc",
             "vout_max", "vout_min")
 
 
@@ -312,7 +307,10 @@ ribias2 vdd   ibias2 10meg
 xbias2 vdd 0 ibias2 ia ib ic id ie if biasmir
 
 xvtoi0 vdd 0 vx vcm in0 s20 ib1 ib5 vdd vdd vdd pvaz_g pvazn_g vtoi
-xhdc0  vdd 0 vx s20 s30 ib2 paz_g paz2_g pazn_g ps_g hdc
+* M1's current is read through vhin0: A2's auto-zero opens the units'
+* switches, so the units are measured in the sample window
+vhin0  s20    s20h   0
+xhdc0  vdd 0 vx s20h s30 ib2 paz_g paz2_g pazn_g ps_g hdc
 xitov0 vdd 0 vx vcm s30 out0 ib3 ib6 itov
 cout0  out0   0      2p
 vin0   in0    vcm    pwl(0 50m 4.625u 50m 4.627u -50m 8.625u -50m 8.627u 0 11.625u 0 11.627u 200m
@@ -327,7 +325,7 @@ vin3   in3    vcm    pwl(0 6.25m 4.625u 6.25m 4.627u -6.25m 8.625u -6.25m 8.627u
 
 .control
 set num_threads=1
-save v(vx) v(xvtoi0.xcore.s1) v(xvtoi0.v1) v(s20) v(xhdc0.o) v(s30) v(out0)
+save v(vx) v(xvtoi0.xcore.s1) v(xvtoi0.v1) v(s20) v(xhdc0.o) v(s30) v(out0) vhin0#branch
 + v(xvtoi3.xcore.s1) v(xvtoi3.v1) v(s23) v(xhdc3.o) v(s33) v(out3)
 tran 2n 17.9u
 {measures}
@@ -350,6 +348,8 @@ def place_deck():
             for name in ("o", "s3", "out", "vx"):
                 node = PLACE_NODES[name].format(code=code)
                 measures.append(f"meas tran model_{name}_r{level}{code} find v({node}) at={time + 0.376e-6:.6g}")
+    for level in ("a", "b"):
+        measures.append(f"meas tran model_ihdc_s{level}0 find i(vhin0) at={PLACE_TIMES[level]:.6g}")
     measures += ["meas tran model_o_before find v(xhdc0.o) at=4.499u",
                  "meas tran model_o_first find v(xhdc0.o) at=5.499u"]
     return PLACE_DECK.replace("{measures}", "\n".join(measures))
@@ -357,7 +357,7 @@ def place_deck():
 
 PLACE_NAMES = tuple(f"{name}_{phase}{level}{code}" for code in (0, 3) for level in PLACE_TIMES
                     for phase, names in (("s", ("s1", "v1", "s2", "o", "vx")), ("r", ("o", "s3", "out", "vx")))
-                    for name in names) + ("o_before", "o_first")
+                    for name in names) + ("ihdc_sa0", "ihdc_sb0", "o_before", "o_first")
 
 
 CHAIN_DECK = """

@@ -39,7 +39,7 @@ module baseband_model #(
     parameter real VOUT_MIN  = 0.3,        // V
 
     // sampled noise
-    parameter real CH        = 0.53e-12,   // F
+    parameter real CH        = 1.0e-12,    // F
     parameter real CAZ1      = 2.9e-12,    // F
     parameter real CAZ2      = 2.1e-12,    // F
     parameter real TEMP      = 27.0,       // C

@@ -20,8 +20,8 @@ def test_values_reads_named_lines():
     text = (CASES / "model_dc.log").read_text()
     found = model.values(text, model.DC_NAMES, "model")
     assert found["rf"] == pytest.approx(50001.3)
-    assert found["g_code3"] == pytest.approx(7.68064e-6)
-    assert found["vout_min"] == pytest.approx(0.00969108)
+    assert found["g_code3"] == pytest.approx(8.57841e-6)
+    assert found["vout_min"] == pytest.approx(0.00969259)
 
 
 def test_values_missing_name_fails():
@@ -78,9 +78,28 @@ def test_parameters_from_the_logs():
     rin = (dc["rin_g0"] - dc["rin_g3"]) / (dc["g_code0"] - dc["g_code3"])
     assert params["RIN"] == pytest.approx(rin)
     assert 45e3 < params["RIN"] < 55e3
-    assert params["G_HDC"] == pytest.approx(dc["g_hdc8"] / 8)
+    current = place["ihdc_sa0"] - place["ihdc_sb0"]
+    drop = place["s2_sa0"] - place["o_sa0"] - place["s2_sb0"] + place["o_sb0"]
+    assert params["G_HDC"] == pytest.approx(current / drop / 8)
+    assert 5e-6 < params["G_HDC"] < 20e-6
     assert params["G_DIV"] == pytest.approx(dc["g_code3"])
     assert set(model.PARAMETERS) <= set(params)
+
+
+def test_hdc_unit_known_answer():
+    # 8 units of 10 uS carry 8 uA more at the first level, where S2 - O is 0.1 V larger
+    place = {"ihdc_sa0": 5e-6, "ihdc_sb0": -3e-6, "s2_sa0": 0.58, "o_sa0": 0.50,
+             "s2_sb0": 0.57, "o_sb0": 0.59}
+    assert model.hdc_unit(place) == pytest.approx(10e-6)
+    swapped = place | {"ihdc_sa0": -3e-6, "ihdc_sb0": 5e-6}
+    assert model.hdc_unit(swapped) == pytest.approx(-10e-6)
+
+
+def test_hdc_unit_needs_a_drop():
+    place = {"ihdc_sa0": 5e-6, "ihdc_sb0": -3e-6, "s2_sa0": 0.58, "o_sa0": 0.50,
+             "s2_sb0": 0.58, "o_sb0": 0.50}
+    with pytest.raises(MeasureError, match="M1"):
+        model.hdc_unit(place)
 
 
 def test_in_place_ratio_known_answer():

@@ -1750,3 +1750,28 @@ Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the er
 input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
 in which A1's normal path is open, and that is one such term, but the rise was not traced, and
 the row itself is taken at 15.625 kHz.
+
+86. Model bench after the unit switches, and shorter CI runs
+============================================================
+
+The model bench read M1's conductance from a DC fixture that holds hdc in A2's auto-zero. With
+the unit switches of note 69 that phase opens M1, so the conductance read 7.6e-13 S and
+model_gain failed by more than 80 dB (note 69). The fixture is gone. M1's current is now read
+through a zero-volt source in series with hdc's input in the path run, at the end of the sample
+window at the two quarter-scale levels of gain code 0, and one unit's conductance is that current
+difference over the difference of S2 - O, divided by eight. The fixed Ch of the model is 1.0 pF,
+as drawn.
+
+The chain run of the model bench held each level for 5 us and each code for 10 us, in a 44.3 us
+transient that ran after the block runs. Each level now lasts 4 us, so every read is the first
+conversion that VALID marks after a change, and the chain run starts beside the block runs as a
+second single-threaded ngspice, because it needs none of their parameters. A run at tt took
+77 s instead of 229 s. With the cells of commit e88d8dd (signoff sim of the model bench) the row
+reads 0.054, 0.034, 0.086, 0.112 and 0.034 dB at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv.
+
+The offset and function transients ran on after the last sample that their measurements read.
+The offset bench reads 16 conversions from 4 us, and the first marked conversion falls at
+5.25 us, so its transient ends at 20.4 us instead of 24 us. A first cut at 19.4 us left 15
+conversions and the measurement failed, which is how that fall was found. The function bench
+now ends at 23.4 us and the thd bench at 147.4 us. Each reads the same samples as before: the
+offset at ss_hot_lv without mismatch read 0.014896 mV both ways.

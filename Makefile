@@ -121,7 +121,7 @@ define record
 	cat doc/records/$@.txt
 endef
 
-records: crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq
+records: crossings overload clockstop offset-gain vtoi-mismatch gain-mismatch psrr gainfreq thd-freq
 
 # drain room, swing and switch overdrive at the five corners and the
 # crossings of the ranges; settling, function and margins at the

@@ -90,7 +90,7 @@ that write their results, misses included, to doc/records/:
 | Target | Record |
 |---|---|
 | `make crossings` | drain room of every input pair, lowest V, V1 and VOUT, switch overdrive, and settling, function and margins at the crossings of the ranges |
-| `make overload` | conversions until the output is back within 0.4 % of full scale after a burst at three times full scale |
+| `make overload` | conversions until the output is back within 0.4 % of full scale after a burst at three times full scale, five corners, gain codes 0 and 3 |
 | `make clockstop` | VOUT droop over 10 us with CLK stopped inside VALID |
 | `make offset-gain` | output offset at each gain code, 30 mismatch samples |
 | `make gain-mismatch` | gain of each code against 2^code, 30 mismatch samples |
@@ -98,6 +98,7 @@ that write their results, misses included, to doc/records/:
 | `make offset-rs` | input offset with Rs = 1 kohm and Rs = 0 |
 | `make psrr` | supply rejection of a 10 mV tone on VDD at 10 kHz and 100 kHz, gain codes 0 and 3, tt |
 | `make gainfreq` | gain and phase of the transistor stage from 1 kHz to 400 kHz, gain codes 0 and 3, tt |
+| `make thd-freq` | THD against tone frequency from 15.6 kHz to 195 kHz, gain code 3, tt and ss_hot_lv, with doc/img/thd_freq.png |
 | `make plots` | the datasheet's timing diagram, gain-change, settling, loop-gain and gain-frequency plots |
 | `make model-thd` | THD of the model against output amplitude up to its swing limit, each gain |
 | `make model-bode` | gain and phase of the model from 1 to 400 kHz, each gain |
@@ -120,8 +121,9 @@ is the even-order error that A1 leaves at S1 as the window closes, read from the
 and full scale (design note 64), so its THD is a second harmonic alone. The sampled kT/C noise of Ch,
 CAZ1 and CAZ2 can be switched on (NOISE_ON, SEED). Its parameters come from one generated file,
 model_params.svh, which the model bench writes for each corner from short runs of the blocks:
-the divider cell alone, Rin, M1, Rf and the swing from DC and AC runs, and 1/A of A1, A2 and A3,
-the hold step, S1's bend and the hdc time constant from a run of the signal path with pulse phases. The
+the divider cell alone, Rin, Rf and the swing from DC and AC runs, and M1's unit conductance, 1/A
+of A1, A2 and A3, the hold step, S1's bend and the hdc time constant from a run of the signal path
+with pulse phases. The
 bench then compares the model's gain of each code with a transistor run of the whole chain
 (two DC levels a code), and the row model_gain holds the worst difference at 0.2 dB. Design note
 62 gives the reasons for the parameter runs. model/nominal_params.svh serves runs without a

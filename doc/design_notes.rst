@@ -1750,3 +1750,100 @@ Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the er
 input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
 in which A1's normal path is open, and that is one such term, but the rise was not traced, and
 the row itself is taken at 15.625 kHz.
+
+82. Memory of A1's auto-zero in the stage settling row
+======================================================
+
+The stage settling row was run again on the cells of commit e88d8dd (``signoff sim
+signoff/baseband.toml settling``, extracted hdc, every other block a schematic). The figures are
+listed below, with the error of the first window against the long window and against windows 4
+to 8 after the step.
+
+=========  =========  ============  ===============
+corner     figure     long window   periodic output
+=========  =========  ============  ===============
+tt         0.722 %    0.671 %       0.722 %
+ss_cold    0.246 %    0.246 %       0.168 %
+ff_hot     0.871 %    0.871 %       0.372 %
+ss_hot_lv  0.750 %    0.750 %       0.714 %
+ff_hot_lv  0.240 %    0.240 %       0.091 %
+=========  =========  ============  ===============
+
+Copies of the tt and ss_hot_lv decks that also save VCM, VX, V1, S1, X1, P1, the v-to-i sink's
+gate and replica node, S2 and S3 (run with ``ngspice -b`` in their folders) give the same
+figures. In each period the voltage across CAZ1 at the end of A1's auto-zero (687 ns) depends on
+the level of the input during that auto-zero, and the first window after a step runs on the
+charge stored at the old level. The values read are listed below (X1 - P1 at 687 ns).
+
+=========  ==========  ==========================  ==========================
+corner     level 0     +FS in (V1 below VX)        -FS in (V1 above VX)
+=========  ==========  ==========================  ==========================
+tt         0.454 mV    0.548 mV (V1 -53.9 mV)      0.344 mV (V1 +60.8 mV)
+ss_hot_lv  0.536 mV    0.780 mV (V1 -120.1 mV)     0.115 mV (V1 +197.4 mV)
+=========  ==========  ==========================  ==========================
+
+S1 follows that difference. At tt S1 ended the first window after the rising step 0.238 mV
+above VX against 0.085 mV in the windows that followed, and at ss_hot_lv it ended the first
+window after the falling step 0.62 mV below VX against 0.16 mV above. V1 moves with S1 one for
+one, because the output current is set by V1 - VX across the output units while S1's offset
+barely changes the input current. An error at S1 is therefore counted against V1's swing (54 mV
+at tt) and not against the 200 mV input. At tt it left V1 0.18 to 0.24 mV short, which is the
+drift of note 27.
+
+During the auto-zero the divider still carries the input current into V1, so A1 closes its
+unity-gain loop while its output stage sinks or sources up to 4 uA, and its input settles at an
+error that depends on that current. In the normal phase the same error is taken out only when the
+current is the one of the auto-zero before, so the stage keeps one period of memory. In a copy of
+the tt deck with A1's output stage at twice its width and current (xn6 56 um, xp7 70 um, in a
+copy of the op-amp used for A1 alone, diagnostic) the stored values read 0.475, 0.490 and
+0.461 mV at the three levels.
+
+Two smaller terms were found in the same copies.
+
+* VCM drops 0.28 mV (tt) and 0.41 mV (ss_hot_lv) when the input source draws full scale from
+  it, and the v-to-i DC sink follows with a lag of about 1 us. Its replica node sat 0.29 mV
+  below VX at the end of the first window at tt and within 0.03 mV a period later. At ss_hot_lv
+  the replica node relaxed by 0.84, 0.50, 0.26 and 0.16 mV over the windows after the falling
+  step, and was still 0.32 mV from its final value 9 us after start-up.
+* At ss_hot_lv A1's auto-zero has not settled at 687 ns. X1 was still moving by 0.02 mV in the
+  last 7 ns, and P1 sat 0.07 mV below and 0.21 mV above VX after the two levels.
+
+VX moved less than 0.06 mV between the first window and the later ones at tt. At ff_hot the
+rising step is set by the long window, whose end lies 0.19 mV above the periodic output, and
+that difference was not traced.
+
+83. Attempts on the auto-zero memory
+====================================
+
+The attempts below were run as copies of the settling decks of note 82 (extracted hdc, commit
+e88d8dd, ``ngspice -b`` in the copy's folder, figure computed by the settling measurement).
+Those marked diagnostic change a cell that is not a design candidate as drawn.
+
+===================================================  =====  =======  =======  =========  =========
+copy                                                 tt     ss_cold  ff_hot   ss_hot_lv  ff_hot_lv
+===================================================  =====  =======  =======  =========  =========
+as drawn                                             0.722  0.246    0.871    0.750      0.240
+xsb 4/0.15 um, so P1 settles faster                  0.686  not run  not run  not run    not run
+divider lead capacitors removed from mocd            0.646  not run  not run  not run    not run
+lvt pMOS 36/2 um from VDD to V1, gate on IBS (9 uA)  0.651  not run  not run  not run    not run
+VCM on an ideal source at its level (diagnostic)     0.646  not run  not run  0.525      not run
+A1's xn6 at 56 um, xp7 as drawn (diagnostic)         0.605  not run  not run  not run    not run
+A1's xn6 and xp7 at twice their width (diagnostic)   0.422  0.279    0.777    0.462      0.851
+===================================================  =====  =======  =======  =========  =========
+
+The wider xsb and the pull-up, which raises the current of A1's output stage from inside the
+v-to-i converter, each took about a tenth off the tt figure. Without the lead capacitors the
+figure fell to 0.646 %, but those capacitors hold A1's feedback factor near crossover for the
+thd row at ss_hot_lv (note 74), so they were kept. With xn6 alone at twice its width the stored
+values at tt read -0.112, -0.042 and -0.196 mV at the three levels of note 82, so the spread was
+cut by about a fifth and the figure read 0.605 %.
+
+A1's output stage at twice its width and current cut the spread of the stored value about
+sevenfold at tt and brought tt and ss_hot_lv to 0.42 and 0.46 %. At ff_hot_lv the first window
+then overshot the periodic output by 0.38 and 0.62 mV on the two steps and the figure rose to
+0.851 %, and at ss_cold it rose slightly to 0.279 %. The error that is left has two terms of
+opposite sign, whose balance moves with the corner, so a stronger output stage alone does not
+close the row. The output stage lies in the op-amp, which the v-to-i converter shares with A2,
+A3 and the VCM buffer, and the loop-gain testbench builds A1 from that same cell, so a separate
+A1 cannot be drawn inside the v-to-i converter. No cell was changed, and the row stays missed at
+tt, ff_hot and ss_hot_lv.

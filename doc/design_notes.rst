@@ -1847,3 +1847,24 @@ close the row. The output stage lies in the op-amp, which the v-to-i converter s
 A3 and the VCM buffer, and the loop-gain testbench builds A1 from that same cell, so a separate
 A1 cannot be drawn inside the v-to-i converter. No cell was changed, and the row stays missed at
 tt, ff_hot and ss_hot_lv.
+
+84. Changes outside the v-to-i converter for the settling row
+=============================================================
+
+The memory of note 82 is set by A1's output stage, which the v-to-i converter cannot change, and
+by the lag of the DC sink behind VCM. The changes below were found in copies (note 83) and are
+given for the cells that hold them. None was made.
+
+* Op-amp: a separate amplifier for A1 with a stronger output stage, built into the loop-gain
+  testbench as A1 as well. Twice the width and current of xn6 and xp7 cut the level dependence of
+  CAZ1's stored value about sevenfold at tt, but the row read 0.422, 0.279, 0.777, 0.462 and
+  0.851 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv, so the step must be chosen against
+  ff_hot_lv, where the first window then overshoots. A1's margins and the thd row were not run
+  with it.
+* VCM buffer: a lower output resistance at DC. VCM now drops 0.28 mV at tt and 0.41 mV at
+  ss_hot_lv under the 4 uA of a full-scale input, and with VCM ideal the row read 0.646 % at tt
+  and 0.525 % at ss_hot_lv (from 0.722 and 0.750 %).
+* DC sink: a faster loop at ss_hot_lv, where its replica node was still relaxing 9 us after
+  start-up and over four windows after a step. Note 72 gives the margin that a faster loop lost.
+* Half-delay cell: at ff_hot the long window ends 0.19 mV above the periodic output after the
+  rising step, which sets that corner (0.871 % against 0.372 % on the periodic output).

@@ -1829,6 +1829,7 @@ lvt pMOS 36/2 um from VDD to V1, gate on IBS (9 uA)  0.651  not run  not run  no
 VCM on an ideal source at its level (diagnostic)     0.646  not run  not run  0.525      not run
 A1's xn6 at 56 um, xp7 as drawn (diagnostic)         0.605  not run  not run  not run    not run
 A1's xn6 and xp7 at twice their width (diagnostic)   0.422  0.279    0.777    0.462      0.851
+the last two together (diagnostic)                   0.283  not run  not run  not run    1.095
 ===================================================  =====  =======  =======  =========  =========
 
 The wider xsb and the pull-up, which raises the current of A1's output stage from inside the
@@ -1841,9 +1842,14 @@ cut by about a fifth and the figure read 0.605 %.
 A1's output stage at twice its width and current cut the spread of the stored value about
 sevenfold at tt and brought tt and ss_hot_lv to 0.42 and 0.46 %. At ff_hot_lv the first window
 then overshot the periodic output by 0.38 and 0.62 mV on the two steps and the figure rose to
-0.851 %, and at ss_cold it rose slightly to 0.279 %. The error that is left has two terms of
-opposite sign, whose balance moves with the corner, so a stronger output stage alone does not
-close the row. The output stage lies in the op-amp, which the v-to-i converter shares with A2,
+0.851 %, and at ss_cold it rose slightly to 0.279 %. With VCM ideal as well, tt read 0.283 %
+and ff_hot_lv 1.095 %. The error that is left has two terms of opposite sign, whose balance moves
+with the corner, so a stronger output stage alone does not close the row. A copy at ff_hot_lv
+with the stronger stage that saves the inner nodes read CAZ1's stored value as 0.650, 0.293 and
+1.119 mV at level 0, +FS in and -FS in, the opposite sense to tt. There P1 ended the auto-zero
+0.04 mV below VX at level 0, 0.13 mV above it at +FS in and 0.25 mV below it at -FS in, so xsb
+leaves a level-dependent part of P1's kick on CAZ1 at 1.4 V. With xsb at 4/0.15 um as well the
+row read 0.507 % at ff_hot_lv. The output stage lies in the op-amp, which the v-to-i converter shares with A2,
 A3 and the VCM buffer, and the loop-gain testbench builds A1 from that same cell, so a separate
 A1 cannot be drawn inside the v-to-i converter. No cell was changed, and the row stays missed at
 tt, ff_hot and ss_hot_lv.

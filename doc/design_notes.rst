@@ -1829,7 +1829,8 @@ lvt pMOS 36/2 um from VDD to V1, gate on IBS (9 uA)  0.651  not run  not run  no
 VCM on an ideal source at its level (diagnostic)     0.646  not run  not run  0.525      not run
 A1's xn6 at 56 um, xp7 as drawn (diagnostic)         0.605  not run  not run  not run    not run
 A1's xn6 and xp7 at twice their width (diagnostic)   0.422  0.279    0.777    0.462      0.851
-the last two together (diagnostic)                   0.283  not run  not run  not run    1.095
+A1 at twice the width, VCM ideal (diagnostic)        0.283  not run  not run  not run    1.095
+A1 at twice the width, xsb 4/0.15 um (diagnostic)    0.468  not run  1.286    0.421      0.507
 ===================================================  =====  =======  =======  =========  =========
 
 The wider xsb and the pull-up, which raises the current of A1's output stage from inside the
@@ -1849,7 +1850,8 @@ with the stronger stage that saves the inner nodes read CAZ1's stored value as 0
 1.119 mV at level 0, +FS in and -FS in, the opposite sense to tt. There P1 ended the auto-zero
 0.04 mV below VX at level 0, 0.13 mV above it at +FS in and 0.25 mV below it at -FS in, so xsb
 leaves a level-dependent part of P1's kick on CAZ1 at 1.4 V. With xsb at 4/0.15 um as well the
-row read 0.507 % at ff_hot_lv. The output stage lies in the op-amp, which the v-to-i converter shares with A2,
+row read 0.468, 1.286, 0.421 and 0.507 % at tt, ff_hot, ss_hot_lv and ff_hot_lv. At ff_hot the
+long window then ended 0.25 mV above the periodic output after the rising step. The output stage lies in the op-amp, which the v-to-i converter shares with A2,
 A3 and the VCM buffer, and the loop-gain testbench builds A1 from that same cell, so a separate
 A1 cannot be drawn inside the v-to-i converter. No cell was changed, and the row stays missed at
 tt, ff_hot and ss_hot_lv.

@@ -1812,6 +1812,22 @@ VX moved less than 0.06 mV between the first window and the later ones at tt. At
 rising step is set by the long window, whose end lies 0.19 mV above the periodic output, and
 that difference was not traced.
 
+The rows that the v-to-i converter bears on were run on the same cells (``signoff sim``,
+extracted hdc, commit e88d8dd). They are listed below.
+
+=========  =========================  ===============================================
+bench      corner                     figure
+=========  =========================  ===============================================
+thd        ss_hot_lv, gain code 3     -50.8 dB, gain error 0.09 dB
+gainstep   ss_hot_lv                  0.108 %
+loopgain   ss_hot_lv, gain code 3     lowest 56.0 deg (A2 in auto-zero), A1 normal
+                                      81.3 deg, A1 in auto-zero 80.0 deg
+loopgain   ss_hot_lv, code 3, 1.95 V  lowest 59.7 deg
+loopgain   ss_cold, 1.95 V            lowest 64.3 deg over gain codes 0 to 3
+offset     ss_hot_lv                  -0.013 mV, without mismatch samples
+=========  =========================  ===============================================
+
+
 83. Attempts on the auto-zero memory
 ====================================
 

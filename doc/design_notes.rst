@@ -1803,8 +1803,9 @@ Two smaller terms were found in the same copies.
 * VCM drops 0.28 mV (tt) and 0.41 mV (ss_hot_lv) when the input source draws full scale from
   it, and the v-to-i DC sink follows with a lag of about 1 us. Its replica node sat 0.29 mV
   below VX at the end of the first window at tt and within 0.03 mV a period later. At ss_hot_lv
-  the replica node relaxed by 0.84, 0.50, 0.26 and 0.16 mV over the windows after the falling
-  step, and was still 0.32 mV from its final value 9 us after start-up.
+  the replica node sat 0.84, 0.50, 0.26 and 0.16 mV above VX at the ends of the four windows
+  after the falling step, against 0.09 mV later, and it was still relaxing from start-up at
+  9 us (0.32 mV above VX).
 * At ss_hot_lv A1's auto-zero has not settled at 687 ns. X1 was still moving by 0.02 mV in the
   last 7 ns, and P1 sat 0.07 mV below and 0.21 mV above VX after the two levels.
 

@@ -1826,6 +1826,8 @@ loopgain   ss_hot_lv, gain code 3     lowest 56.0 deg (A2 in auto-zero), A1 norm
 loopgain   ss_hot_lv, code 3, 1.95 V  lowest 59.7 deg
 loopgain   ss_cold, 1.95 V            lowest 64.3 deg over gain codes 0 to 3
 offset     ss_hot_lv                  -0.013 mV, without mismatch samples
+function   tt                         2.88 to 3.92 % over gain codes 0 to 3
+function   ss_hot_lv                  2.61 to 3.17 % over gain codes 0 to 3
 =========  =========================  ===============================================
 
 

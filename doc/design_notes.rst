@@ -1750,3 +1750,83 @@ Above about 50 kHz the ss_hot_lv figure rises close to 6 dB an octave, so the er
 input's rate of change rather than its level. S1 follows the input through Rin for the 250 ns
 in which A1's normal path is open, and that is one such term, but the rise was not traced, and
 the row itself is taken at 15.625 kHz.
+
+78. Overload recovery with the unit switches
+============================================
+
+The overload testbench was run again with the cell of note 69 (``signoff sim
+signoff/baseband.toml overload``, extracted hdc, every other block a schematic, commit e88d8dd).
+The recoveries are listed below, next to ``make overload`` at commit aa5e109 (note 72).
+
+==============  ==============  ==============  ==============  ==============
+Corner          Code 0 before   Code 0 now      Code 3 before   Code 3 now
+==============  ==============  ==============  ==============  ==============
+tt              1               1               1               1
+ss_cold         1               0               3               1
+ff_hot          2               2               1               1
+ss_hot_lv       5               2               8               4
+ff_hot_lv       2               2               5               1
+==============  ==============  ==============  ==============  ==============
+
+The unit switches took every corner but ss_hot_lv at code 3 within the architecture's 3
+conversions. There the conversions after the burst read -117.6, +19.3, +4.19, +0.64, -0.31,
+-0.37, -0.25 and -0.15 % of full scale from the settled value. The negative tail that follows is
+the VX memory of note 71, and it lies just inside the 0.4 % tolerance. A copy of the same run
+with a zero-volt source in hdc's VX lead read -0.40 % at the sixth conversion and a count of 6,
+so the count at this corner moves by two with the time steps alone.
+
+79. Auto-zero from a railed O
+=============================
+
+A copy of the ss_hot_lv run at code 3 that saves P, N, O and X shows what each auto-zero does
+during the burst. O enters it at 1.26 to 1.31 V and X at 0.34 to 0.42 V. N floats with Ch through the
+auto-zero, so it falls with O and reaches -0.30 V, where the junctions of SW, SW's dummy and SWn
+conduct and pin N. Ch then loads O by its whole 1 pF, A2 is still slewing at 124 ns, and from
+the second period of the burst X ends 35 to 40 mV and P 10 to 18 mV below VX. Before the burst
+the same instants read X 0.5 mV and P 0.1 mV from VX.
+
+P returns to VX through SW2 alone, so this is the charge that reaches VX. In a copy with
+the clamp of note 80 (nfet 4/0.25 um) and a zero-volt source in SW2's lead, SW2 carried about 95 %
+of hdc's charge from VX. Over the periods from 10.4 and from 14.4 us it gave -193 and +203 fC, and
++16 to +18 fC a period during the burst. Copies that moved one lead onto a source at the
+undisturbed VX (0.4266 V) read the recoveries listed below (ss_hot_lv, code 3).
+
+===================================================  ==========  ==================================
+Copy                                                 Recovery    First four conversions (% of FS)
+===================================================  ==========  ==================================
+present cell                                         6           -117.4, +19.4, +4.01, +0.52
+present cell, hdc's VX lead on the source            2           -133.6, +3.00, -0.32, -0.24
+clamp 4/0.25, SW2's source on the source             1           +10.5, -0.14, -0.32, -0.25
+===================================================  ==========  ==================================
+
+A stiff return for SW2 alone therefore removes the memory. Inside the cell SW2 has no other
+node at VX's level, and a resistor with a local capacitor only moves P's reference by the same
+charge (200 fC on 4 pF is 50 mV), so it was not tried.
+
+80. Clamp from VDD into IN
+==========================
+
+An nMOS from VDD into IN with its gate on O supplies the burst's current into IN once O rises
+well above IN, so A2 no longer needs the rail to keep IN at VX. It was tried in copies of the
+ss_hot_lv run at code 3 (extracted hdc with the clamp added to the extracted netlist). O in the
+hold during the burst, hdc's charge from VX a period during the burst, and the recovery are
+listed below.
+
+==============================  =========  ================  ==========  ==================================
+Clamp (w/l, um)                 O in hold  Charge a period   Recovery    Conversions 3 to 6 (% of FS)
+==============================  =========  ================  ==========  ==================================
+none                            1.34 V     +23 to +107 fC    6           +4.01, +0.52, -0.37, -0.40
+nfet_01v8 2/0.5                 1.18 V     +4 to +9 fC       6           +1.03, +1.05, +0.70, +0.40
+nfet_01v8 4/0.25                1.13 V     +2 to +8 fC       6           +0.93, +1.06, +0.73, +0.43
+nfet_01v8_lvt 2/0.5             1.05 V     +6 to +7 fC       6           +0.78, +0.97, +0.68, +0.40
+nfet_01v8_lvt 4/0.25            1.01 V     +6 fC             5           +0.71, +0.89, +0.63, +0.37
+nfet_01v8_lvt 6.5/0.15          0.95 V     +5 fC             5           +0.56, +0.73, +0.52, +0.31
+==============================  =========  ================  ==========  ==================================
+
+The clamp cuts the charge a period to about a fifth and the first two conversions to a few
+percent, but a positive tail of about 1 % remains, decaying by about 0.57 a conversion. It
+shrinks as O in the hold comes down, and from the trend O would have to stay near 0.8 V, 0.37 V
+above IN, for the tail to fall inside 0.4 %. The largest normal excursion of O above IN is about
+0.23 V at ss_hot_lv (note 68), so such a clamp would conduct in weak inversion at full scale
+during the sample, where M2 does not copy its current. That leakage was not measured, and no
+clamp was kept.

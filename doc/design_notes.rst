@@ -1771,25 +1771,27 @@ ff_hot_lv       2               2               5               1
 The unit switches took every corner but ss_hot_lv at code 3 within the architecture's 3
 conversions. There the conversions after the burst read -117.6, +19.3, +4.19, +0.64, -0.31,
 -0.37, -0.25 and -0.15 % of full scale from the settled value. The negative tail that follows is
-the VX memory of note 71, and it lies just inside the 0.4 % tolerance. A copy of the same run
-with a zero-volt source in hdc's VX lead read -0.40 % at the sixth conversion and a count of 6,
-so the count at this corner moves by two with the time steps alone.
+the VX memory of note 71, and it lies just inside the 0.4 % tolerance. Copies of the run, with a
+zero-volt source in hdc's VX lead and run by ``ngspice -b`` without the start-up file that
+``signoff sim`` uses, read -0.37 and -0.40 % at the fifth and sixth conversions and a count of 6,
+so the count at this corner sits on the edge of the tolerance. The copies of notes 79 and 80 were
+all run that way and compare with that count of 6.
 
 79. Auto-zero from a railed O
 =============================
 
-A copy of the ss_hot_lv run at code 3 that saves P, N, O and X shows what each auto-zero does
-during the burst. O enters it at 1.26 to 1.31 V and X at 0.34 to 0.42 V. N floats with Ch through the
+A copy of the ss_hot_lv run at code 3 that saves P, N, O and X shows what each auto-zero does during
+the burst. O enters it at 1.26 to 1.31 V and X at 0.34 to 0.42 V. N floats with Ch through the
 auto-zero, so it falls with O and reaches -0.30 V, where the junctions of SW, SW's dummy and SWn
-conduct and pin N. Ch then loads O by its whole 1 pF, A2 is still slewing at 124 ns, and from
-the second period of the burst X ends 35 to 40 mV and P 10 to 18 mV below VX. Before the burst
-the same instants read X 0.5 mV and P 0.1 mV from VX.
+conduct and pin N. Ch then loads O by its whole 1 pF, A2 is still slewing at 124 ns, and from the
+second period of the burst X ends 35 to 40 mV and P 10 to 18 mV below VX. Before the burst the same
+instants read X 0.5 mV and P 0.1 mV from VX.
 
-P returns to VX through SW2 alone, so this is the charge that reaches VX. In a copy with
-the clamp of note 80 (nfet 4/0.25 um) and a zero-volt source in SW2's lead, SW2 carried about 95 %
-of hdc's charge from VX. Over the periods from 10.4 and from 14.4 us it gave -193 and +203 fC, and
-+16 to +18 fC a period during the burst. Copies that moved one lead onto a source at the
-undisturbed VX (0.4266 V) read the recoveries listed below (ss_hot_lv, code 3).
+P returns to VX through SW2 alone, so this is the charge that reaches VX. In a copy with the clamp
+of note 80 (nfet 4/0.25 um) and a zero-volt source in SW2's lead, SW2 carried about 95 % of hdc's
+charge from VX. Over the periods from 10.4 and from 14.4 us it gave -193 and +203 fC, and +16 to
++18 fC a period during the burst. Copies that moved one lead onto a source at the undisturbed VX
+(0.4266 V) read the recoveries listed below (ss_hot_lv, code 3).
 
 ===================================================  ==========  ==================================
 Copy                                                 Recovery    First four conversions (% of FS)
@@ -1830,3 +1832,58 @@ above IN, for the tail to fall inside 0.4 %. The largest normal excursion of O a
 0.23 V at ss_hot_lv (note 68), so such a clamp would conduct in weak inversion at full scale
 during the sample, where M2 does not copy its current. That leakage was not measured, and no
 clamp was kept.
+
+81. Settling of the cell alone with the present chain cells
+===========================================================
+
+The cell of note 69 was run again on its own bench (``signoff sim signoff/hdc.toml settling``,
+extracted, commit 2a72f6d, cell unchanged since commit e88d8dd). The bench's i-to-v converter
+and its DC sink have changed since note 69 (notes 72 and 73). The figures are listed below,
+next to those of note 69.
+
+=========  ==========  ============  ===============  =============
+corner     figure      long window   periodic output  note 69
+=========  ==========  ============  ===============  =============
+tt         0.191 %     0.191 %       0.168 %          0.066 %
+ss_cold    0.222 %     0.222 %       0.059 %          0.279 %
+ff_hot     0.457 %     0.457 %       0.039 %          0.279 %
+ss_hot_lv  0.469 %     0.311 %       0.469 %          0.600 %
+ff_hot_lv  0.352 %     0.102 %       0.352 %          0.499 %
+=========  ==========  ============  ===============  =============
+
+The row is now missed at ff_hot as well as at ss_hot_lv. At ff_hot the error is against the long
+window after the rising step, while the periodic output agrees within 0.04 %.
+
+A wider SW1 was tried in copies of these runs, with SW1's width and diffusion edited in the
+extracted netlist and its dummy left at 0.45 um. The figures are listed below.
+
+==============  ==========  ==========  ==========
+SW1             ss_hot_lv   ff_hot      ff_hot_lv
+==============  ==========  ==========  ==========
+1.8 um (drawn)  0.469 %     0.457 %     0.352 %
+2.1 um          0.307 %     0.572 %     FF21
+2.4 um          0.304 %     0.597 %     FF24
+==============  ==========  ==========  ==========
+
+A wider SW1 closes the row at ss_hot_lv, as in note 68, but the long-window error at ff_hot grows
+with the diffusion on X. The SW1, SW2, unit, Ch, VX and timing attempts of notes 67 and 68 were
+made with the earlier chain cells and were not repeated. SW1 stays at 1.8 um.
+
+The stage rows with this cell (``signoff sim signoff/baseband.toml``, extracted hdc, every other
+block a schematic, commit 2a72f6d) are listed below.
+
+========================================  =========  ======  ========================
+Bench                                     Corner     Code    Figure
+========================================  =========  ======  ========================
+settling                                  tt         0       0.722 %
+settling                                  ss_hot_lv  0       0.750 %
+thd                                       ss_hot_lv  3       -50.8 dB
+thd                                       tt         0       THDTT
+loopgain, A2 in auto-zero                 ss_hot_lv  0, 3    55.97, 55.98 deg
+loopgain, A2 in sample                    ss_hot_lv  0, 3    74.3, 74.3 deg
+loopgain, A2 in hold                      ss_hot_lv  0, 3    88.5, 88.5 deg
+loopgain, lowest at 1.95 V                ss_hot_lv  0, 3    59.75, 59.75 deg
+outoffset, no mismatch samples            tt         3       +0.391 mV
+========================================  =========  ======  ========================
+
+A2's auto-zero loop keeps under 1 degree over the 55 degree limit at ss_hot_lv.

@@ -1855,19 +1855,22 @@ The row is now missed at ff_hot as well as at ss_hot_lv. At ff_hot the error is 
 window after the rising step, while the periodic output agrees within 0.04 %.
 
 A wider SW1 was tried in copies of these runs, with SW1's width and diffusion edited in the
-extracted netlist and its dummy left at 0.45 um. The figures are listed below.
+extracted netlist and its dummy left at 0.45 um. The copies were run with the start-up file of
+``signoff sim``, and an unedited copy at ff_hot read exactly the figure above. The figures are
+listed below.
 
 ==============  ==========  ==========  ==========
 SW1             ss_hot_lv   ff_hot      ff_hot_lv
 ==============  ==========  ==========  ==========
 1.8 um (drawn)  0.469 %     0.457 %     0.352 %
-2.1 um          0.307 %     0.572 %     FF21
-2.4 um          0.304 %     0.597 %     FF24
+2.4 um          0.303 %     0.497 %     0.454 %
 ==============  ==========  ==========  ==========
 
-A wider SW1 closes the row at ss_hot_lv, as in note 68, but the long-window error at ff_hot grows
-with the diffusion on X. The SW1, SW2, unit, Ch, VX and timing attempts of notes 67 and 68 were
-made with the earlier chain cells and were not repeated. SW1 stays at 1.8 um.
+A 2.1 um SW1, in copies run without that start-up file, read 0.307 % at ss_hot_lv and 0.572 % at
+ff_hot, against 0.549 % at ff_hot for the drawn SW1 run the same way. A wider SW1 closes the row
+at ss_hot_lv, as in note 68, but the long-window error at ff_hot and the periodic error at
+ff_hot_lv grow. The SW1, SW2, unit, Ch, VX and timing attempts of notes 67 and 68 were made with
+the earlier chain cells and were not repeated. SW1 stays at 1.8 um.
 
 The stage rows with this cell (``signoff sim signoff/baseband.toml``, extracted hdc, every other
 block a schematic, commit 2a72f6d) are listed below.
@@ -1878,7 +1881,7 @@ Bench                                     Corner     Code    Figure
 settling                                  tt         0       0.722 %
 settling                                  ss_hot_lv  0       0.750 %
 thd                                       ss_hot_lv  3       -50.8 dB
-thd                                       tt         0       THDTT
+thd                                       tt         0       -64.4 dB
 loopgain, A2 in auto-zero                 ss_hot_lv  0, 3    55.97, 55.98 deg
 loopgain, A2 in sample                    ss_hot_lv  0, 3    74.3, 74.3 deg
 loopgain, A2 in hold                      ss_hot_lv  0, 3    88.5, 88.5 deg

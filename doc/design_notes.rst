@@ -1771,11 +1771,12 @@ ff_hot_lv       2               2               5               1
 The unit switches took every corner but ss_hot_lv at code 3 within the architecture's 3
 conversions. There the conversions after the burst read -117.6, +19.3, +4.19, +0.64, -0.31,
 -0.37, -0.25 and -0.15 % of full scale from the settled value. The negative tail that follows is
-the VX memory of note 71, and it lies just inside the 0.4 % tolerance. Copies of the run, with a
-zero-volt source in hdc's VX lead and run by ``ngspice -b`` without the start-up file that
+the VX memory of note 71, and it lies just inside the 0.4 % tolerance. Copies of the run with a
+zero-volt source in hdc's VX lead, run by ``ngspice -b`` with and without the start-up file that
 ``signoff sim`` uses, read -0.37 and -0.40 % at the fifth and sixth conversions and a count of 6,
-so the count at this corner sits on the edge of the tolerance. The copies of notes 79 and 80 were
-all run that way and compare with that count of 6.
+so the count at this corner sits on the edge of the tolerance. The copies of notes 79 and 80 all
+carry that source and compare with that count of 6. Unless marked, they were run without the
+start-up file.
 
 79. Auto-zero from a railed O
 =============================
@@ -1798,10 +1799,13 @@ Copy                                                 Recovery    First four conv
 ===================================================  ==========  ==================================
 present cell                                         6           -117.4, +19.4, +4.01, +0.52
 present cell, hdc's VX lead on the source            2           -133.6, +3.00, -0.32, -0.24
+present cell, SW2's source on the source (start-up)  5           -129.5, +3.39, -0.63, -0.68
 clamp 4/0.25, SW2's source on the source             1           +10.5, -0.14, -0.32, -0.25
 ===================================================  ==========  ==================================
 
-A stiff return for SW2 alone therefore removes the memory. Inside the cell SW2 has no other
+With the clamp a stiff return for SW2 alone removes the memory. Without it, A2's own VX input
+still carries the memory of the railed auto-zero, and the tail that is left is negative. Inside
+the cell SW2 has no other
 node at VX's level, and a resistor with a local capacitor only moves P's reference by the same
 charge (200 fC on 4 pF is 50 mV), so it was not tried.
 
@@ -1823,6 +1827,7 @@ nfet_01v8 4/0.25                1.13 V     +2 to +8 fC       6           +0.93, 
 nfet_01v8_lvt 2/0.5             1.05 V     +6 to +7 fC       6           +0.78, +0.97, +0.68, +0.40
 nfet_01v8_lvt 4/0.25            1.01 V     +6 fC             5           +0.71, +0.89, +0.63, +0.37
 nfet_01v8_lvt 6.5/0.15          0.95 V     +5 fC             5           +0.56, +0.73, +0.52, +0.31
+same, with the start-up file    0.95 V     not saved         5           +0.56, +0.73, +0.52, +0.31
 ==============================  =========  ================  ==========  ==================================
 
 The clamp cuts the charge a period to about a fifth and the first two conversions to a few

@@ -53,7 +53,7 @@ given below; every transition is break-before-make.
 ==============  ===================  ==================================================
 Window (ns)     Closed               Action
 ==============  ===================  ==================================================
-0 - 125         SW1, SW2             A2 auto-zero
+0 - 125         SW1, SW2             A2 auto-zero; SM1 and SM2 open, so M1 and M2 are off
 187.5 - 500     SW, SWn              hdc samples the v-to-i output current
 500 - 937.5     SWn                  hdc holds; VOUT settles on the held current
 562.5 - 687.5   A1 auto-zero pair    A1 auto-zero (its normal path is open 500 - 750)
@@ -289,9 +289,10 @@ switch opens (NOISE_ON, SEED).
 The parameters come from one file, model_params.svh, which is included in the instance's
 parameter list. The model testbench of the specification (``model`` in signoff/baseband.toml,
 measure/model.py) writes it at each corner from short runs of the blocks through the
-sign-off netlists: the divider cell alone at two codes, Rin, one M1 unit, Rf and the swing from
-DC and AC runs, and 1/A of A1, A2 and A3, the hold step, S1's bend and the hdc time constant
-from a run of the signal path with the stage's own phase drivers. The gain ratios are never
+sign-off netlists: the divider cell alone at two codes, Rin, Rf and the swing from DC and AC
+runs, and one M1 unit's conductance, 1/A of A1, A2 and A3, the hold step, S1's bend and the hdc
+time constant from a run of the signal path with the stage's own phase drivers. M1 is read from
+its current at the end of the sample window, because A2's auto-zero opens the units' switches. The gain ratios are never
 taken from the end-to-end gain, so a slip in one unit moves the transistors and not the model,
 which is how the planted fault output_unit_length is caught. model/nominal_params.svh is the
 file of the tt run and serves runs without a corner.
@@ -377,8 +378,9 @@ installed.
 ==========
 
 The half-delay cell with A2 is drawn by a klayout.db script. The input pair and its mirror are
-in common centroid with dummies, the M1 and M2 units interleave in one array with dummy ends, and
-CAZ and Ch sit side by side in a ring of dummy MIM units. The held nodes X, P and N are kept
+in common centroid with dummies, the M1 and M2 units interleave in one array with dummy ends, the
+unit switches SM1 and SM2 sit in the switch block with end dummies, and CAZ and Ch sit side by
+side in a ring of dummy MIM units. The held nodes X, P and N are kept
 apart from O and the phase lines.
 
 .. image:: img/hdc_layout.png

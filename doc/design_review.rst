@@ -258,3 +258,97 @@ Figures are from the schematic unless marked extracted, and each names its bench
        29); that item is on the pending list. The settling row misses at the four crossings
        (0.46 to 1.00 %), as at tt and ff_hot, and its pending row says so.
      - ``make crossings`` and its record of commit 5f943d0
+
+5. Review of the drawn and modelled chain
+=========================================
+
+The chain with the drawn cell, the model, the sequencer and its flow was read once more: CI was
+run again on a clean clone, every cell, bench and the sequencer were read, hdc was run alone and
+held-out decks were run at tt and ss_hot_lv. The table lists each fault found, with the run that
+covers its fix. E3 and E4 move VX and the op-amps' wells and are left to the next revision of the
+chain; E6 to E8 concern the sequencer and the bench timing and follow it. Figures are from
+``signoff sim`` of commit e88d8dd with the extracted hdc and every other block a schematic,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - signoff/hdc.toml ran the stage's settling deck, so the cell's own row carried the
+       chain's V1 drift and hid the cell's ringing at ss_hot_lv. The long-window reference
+       idles A2's auto-zero as well, so it carries the same memory of the last held value as
+       the first window and cannot see it (0.5 to 1 % at four corners).
+     - blocks settling (both rows)
+     - hdc's bench holds the cell alone: an ideal V1 at the corner's full-scale level drives
+       the eight v-to-i output units, and the i-to-v converter loads OUT. settle_pct is the
+       larger of the first window's error against the long window and against the mean of
+       windows 4 to 8 after the step. The memory came from S3 still recovering from the last
+       hold while A2's auto-zero stored M2's current on CAZ, so unit switches SM1 and SM2 open
+       during the auto-zero; SW1 1.8 um, SW2 2.6 um, units 1.1/10 um and Ch 1 pF (design notes
+       66 to 69). Alone: 0.191, 0.222, 0.457, 0.469 and 0.352 % at tt, ss_cold, ff_hot,
+       ss_hot_lv and ff_hot_lv, against 0.86 to 1.47 % for the previous cell on the same bench
+       (note 81). Missed at ff_hot and ss_hot_lv, on the pending list.
+     - settling row of signoff/hdc.toml and its measurement's tests
+   * - E2
+     - The offset row ran its 30 samples at tt alone.
+     - blocks offset
+     - The lock lists all five corners. With 30 samples: 2.52 mV tt, 2.06 mV ff_hot and 1.57 mV
+       ss_hot_lv; 2.11 mV ss_cold and 1.60 mV ff_hot_lv with the cells of commit 4fae148.
+     - offset row at five corners
+   * - E3
+     - Supply rejection is 6.9 dB at 100 kHz (design note 65).
+     - risks every figure on a real supply
+     - Not fixed here: the pairs' wells on their tails and the redrawn A2 come with the next
+       revision. On the pending list.
+     - ``make psrr``; a psrr project row to come
+   * - E4
+     - The switches keep 0.13 V of overdrive at ss_cold, not the specification's 0.3 V.
+     - blocks the specification's premise
+     - Not fixed here: VX and lvt switches come with the next revision. On the pending list.
+     - ``make crossings``; a switch-overdrive project row to come
+   * - E5
+     - The chain remembers a full-scale level for several periods: overload needed 9 to 10
+       conversions at ss_hot_lv, THD read -41.7 dB at ss_hot_lv and 18 dB, and V1 drifts
+       after a step.
+     - blocks THD and the stage settling row
+     - THD: the divider and output units moved off the 1 um bin edge to 1.1/16 um, which
+       raised the single divider unit's conductance at the pinch-off end by a third and sped
+       A1's loop (note 74): -50.8 dB at ss_hot_lv, 18 dB. Overload: the memory is the charge
+       that A2's auto-zero takes from VX while O is at its rail (notes 71 and 79); the VX
+       divider runs at twice its current and the unit switches cut it, leaving 4 conversions
+       at ss_hot_lv, 18 dB and 2 or fewer elsewhere (notes 72 and 78), on the pending list.
+       Stage settling: A1's auto-zero stores a level-dependent error on CAZ1 (note 82);
+       0.722 % tt, 0.871 % ff_hot and 0.750 % ss_hot_lv, on the pending list with the
+       attempts of notes 83 and 84.
+     - thd and settling rows; ``make overload`` and ``make thd-freq``
+   * - E6
+     - VALID marks conversions that are not valid after reset and at power-up.
+     - risks the system
+     - Not fixed here: the start-up blank and the reset count come with the sequencer's
+       next revision.
+     - logic bench and start-up bench, to come
+   * - E7
+     - The benches' period alignment rests on a tie between RST_N and a CLK edge.
+     - risks every chain bench
+     - Not fixed here, with E6.
+     - the benches that read at fixed times, to come
+   * - E8
+     - An asserted reset closes switches as it opens others.
+     - minor
+     - Not fixed here, with E6.
+     - logic bench, to come
+   * - E9
+     - Devices on model bin edges (W = 1 and 0.42 um); itov's unused SRC copy drew about
+       7 uA.
+     - minor
+     - Every unit and switch of the signal path is off the kit's edges (0.42, 0.55, 1, 3, 5
+       and 7 um); 0.84 um is not an edge of nfet_01v8. The DC sink cell is split, so the
+       i-to-v converter has no source copy (note 73): the supply reads 354.5 uA at tt with the
+       VX divider's doubled current (design note 72).
+     - supply row; the cells' size comments

@@ -148,8 +148,12 @@ and Ch sit side by side in a ring of dummy MIM units, and the switches have end 
 held nodes X, P and N run short and apart from O and the phase lines, which leave the switch
 block downwards between VSS straps. The bottom plates of CAZ and Ch are on P and O.
 signoff/hdc.toml checks the drawing with the kit's KLayout deck and Magic's full rules, matches
-it to the schematic, extracts its capacitance and runs the settling row on the extraction at the
-five corners; the chain benches of signoff/baseband.toml simulate the same extraction.
+it to the schematic, extracts its capacitance and runs the settling row on the extraction alone at the
+five corners (benches/hdc_settling.sp: an ideal V1 at the corner's full-scale level drives the
+eight v-to-i output units into the cell, and the i-to-v converter loads it). The chain benches
+of signoff/baseband.toml simulate the same extraction. The settling figure is the larger of the
+first window's error after a step against a long sample window and against the settled periodic
+output (windows 4 to 8 after the step), for steps of both signs.
 
 With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 69a04c8 in `.ci/run`
 found no DRC violation and an LVS match, and its planted layout fault was caught. The settling

@@ -98,9 +98,11 @@ drawn; in those runs hdc is its extraction.
 
 .. include:: characteristics.rst
 
-The rows missed in that run are THD at ss_hot_lv and 18 dB (-41.7 dB, with -47.8 to -52.8 dB at
-the other gains there) and settling at ff_hot (0.684 %) and tt (0.464 %). They stand on the
-pending list with their design notes.
+The row missed in that run is the stage's settling row, at 0.722 % (tt), 0.871 % (ff_hot) and
+0.750 % (ss_hot_lv). The half-delay cell alone, its own row in the drawn cell's configuration,
+reads 0.191, 0.222, 0.457, 0.469 and 0.352 % at the five corners (extracted), so it is missed at
+ff_hot and ss_hot_lv. Both stand on the pending list with their design notes. The THD stretch
+row is met at -50.8 dB.
 
 The noise row is a stretch row and an estimate from a .noise analysis, which section 8 sets
 beside the sampled terms of the model.
@@ -136,24 +138,38 @@ The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.
 6. Modes
 ========
 
-The figures of this section are recorded by the make targets named at commit 5f943d0, with the
-half-delay cell extracted and every other block a schematic. They are not sign-off rows.
+The figures of this section are recorded by the make targets named, with the half-delay cell
+extracted and every other block a schematic. They are not sign-off rows.
 
 The recovery and hold figures are listed below.
 
 ==================================  ==========================================  ===============
 Mode                                Figure                                      Record
 ==================================  ==========================================  ===============
-Overload, 18 dB, 3 x full scale     2 (tt), 3 (ss_cold), 9 (ss_hot_lv)          make overload
-for 4 us                            conversions to within 0.4 % of full scale
+Overload, 3 x full scale for 4 us   conversions to within 0.4 % of full scale,  make overload
+                                    0 and 18 dB: see the table below            (commit f25ba79)
 Clock stopped 800 ns into a period  VOUT droop over 10 us: 20.9 mV (ff_hot),    make clockstop
-                                    13.3 mV (ff_hot_lv); VALID stays high
+                                    13.3 mV (ff_hot_lv); VALID stays high       (commit 5f943d0)
 Gain change                         VALID low for two conversions; see row      signoff run
                                     gain_change
 ==================================  ==========================================  ===============
 
-After a burst the DC sink loops and A1's auto-zero recover over a few periods, so a receiver's
-gain control should discard that many conversions after an overload. With the clock stopped the
+The overload testbench holds half scale, drives three times full scale into the input from
+10.4 to 14.4 us and counts the conversions, from the first one sampled after the burst, until
+every later one lies within 0.4 % of full scale of the settled output. The counts are listed
+below (``make overload``, commit f25ba79).
+
+==========  ======  =======  ======  =========  =========
+Gain        tt      ss_cold  ff_hot  ss_hot_lv  ff_hot_lv
+==========  ======  =======  ======  =========  =========
+0 dB        1       0        2       2          2
+18 dB       1       1        1       4          1
+==========  ======  =======  ======  =========  =========
+
+The architecture allows 3 conversions, so ss_hot_lv at 18 dB misses by one, and that item is on
+the pending list. While A2 is at its rail during the burst, its auto-zero takes charge from VX,
+and the DC sink loops follow VX with about 1.6 us of lag (design notes 71, 78 and 79). A
+receiver's gain control should discard four conversions after an overload. With the clock stopped the
 held value rests on Ch alone and droops with the junction leakage of its switches, so VALID has
 meaning only while the clock runs.
 
@@ -229,10 +245,12 @@ code 0). A load above 2 pF has not been simulated.
 10. Dynamic behaviour
 =====================
 
-The half-delay cell's output settling after a step of each sign at tt is drawn below, with the
-0.4 % band of the settling row about the reference (``make settling-plot``, commit 4abe88c, hdc
-extracted; scripts/plot_settling.py). Both steps end 0.46 % from the reference, so the row is
-missed at tt, as section 4 states.
+The half-delay cell's output settling in the stage after a step of each sign at tt is drawn
+below, with the 0.4 % band of the settling row about the long-window reference and the settled
+periodic output (``make settling-plot``, commit f25ba79, hdc extracted; scripts/plot_settling.py).
+The rising step ends 0.671 % from the long window and 0.722 % from the periodic output, the
+falling step 0.489 and 0.518 %, so the stage row is missed at tt, as section 4 states. The tail
+in the window is V1's, from A1's auto-zero (design note 82); the cell alone reads 0.191 % at tt.
 
 .. image:: img/settling.png
    :width: 600

@@ -298,8 +298,9 @@ unless the row says otherwise.
    * - E2
      - The offset row ran its 30 samples at tt alone.
      - blocks offset
-     - The lock lists all five corners. With 30 samples: 2.52 mV tt, 2.06 mV ff_hot and 1.57 mV
-       ss_hot_lv; 2.11 mV ss_cold and 1.60 mV ff_hot_lv with the cells of commit 4fae148.
+     - The lock lists all five corners. With 30 samples a corner the row reads 2.52, 2.43, 2.06,
+       1.57 and 1.91 mV at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv (signoff run of commit
+       dfe4aec in .ci/run on a clean clone).
      - offset row at five corners
    * - E3
      - Supply rejection is 6.9 dB at 100 kHz (design note 65).
@@ -319,7 +320,8 @@ unless the row says otherwise.
      - blocks THD and the stage settling row
      - THD: the divider and output units moved off the 1 um bin edge to 1.1/16 um, which
        raised the single divider unit's conductance at the pinch-off end by a third and sped
-       A1's loop (note 74): -50.8 dB at ss_hot_lv, 18 dB. Overload: the memory is the charge
+       A1's loop (note 74): -50.8 dB at ss_hot_lv, 18 dB, and -56.1 dB or better at every other
+       corner and gain (signoff run of commit dfe4aec). Overload: the memory is the charge
        that A2's auto-zero takes from VX while O is at its rail (notes 71 and 79); the VX
        divider runs at twice its current and the unit switches cut it, leaving 4 conversions
        at ss_hot_lv, 18 dB and 2 or fewer elsewhere (notes 72 and 78), on the pending list.

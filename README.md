@@ -25,34 +25,38 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 The chain carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
 bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
-69a04c8 in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
-configurations included, took 32 min 53 s, three minutes over the 30 minutes aimed at (the faults phase runs the model bench at five corners two at a time). Rows that miss stand on the pending list with their
+dfe4aec in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
+configurations included, took 38 min 41 s, of which the baseband configuration took 37 min 3 s
+with the offset row's 150 mismatch runs. Rows that miss stand on the pending list with their
 figures, so `signoff run` ends in SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| whole chain does its job at typical | at most 10 % | 3.48 % | tt, 18 dB | met |
-| whole chain does its job at every corner | at most 10 % | 4.03 % | ff_hot_lv, 18 dB | met |
-| input offset at 18 dB, \|mean\|+3 sigma of 30 samples | at most 3 mV | 2.15 mV | tt | met |
-| each gain step within 0.5 dB | at most 0.5 dB | 0.31 dB | ff_hot_lv, 18 dB | met |
-| THD at 400 mVpp out, each gain | at most -45 dB | -41.7 dB | ss_hot_lv, 18 dB | missed |
-| hdc settling in one half period, extracted | at most 0.4 % | 0.684 % | ff_hot (0.464 % tt) | missed |
-| supply current at tt | at most 400 uA | 356.3 uA | tt | met |
-| power-up to valid output | at most 20 us | 13.25 us | ss_hot_lv | met |
-| phase margin, each instance, each gain | at least 55 deg | 56.7 deg | ss_hot_lv, 12 dB | met |
-| model gain against transistors, each step | at most 0.2 dB | 0.095 dB | ff_hot | met |
+| whole chain does its job at typical | at most 10 % | 3.92 % | tt, 18 dB | met |
+| whole chain does its job at every corner | at most 10 % | 4.46 % | ff_hot_lv, 18 dB | met |
+| input offset at 18 dB, \|mean\|+3 sigma of 30 samples, each corner | at most 3 mV | 2.52 mV | tt | met |
+| each gain step within 0.5 dB | at most 0.5 dB | 0.29 dB | ff_hot_lv, 18 dB | met |
+| THD at 400 mVpp out, each gain | at most -45 dB | -50.8 dB | ss_hot_lv, 18 dB | met |
+| settling of the stage deck in one half period | at most 0.4 % | 0.871 % | ff_hot (0.722 % tt, 0.750 % ss_hot_lv) | missed |
+| supply current at tt | at most 400 uA | 354.5 uA | tt | met |
+| power-up to valid output | at most 20 us | 12.25 us | ff_hot | met |
+| phase margin, each instance, each gain | at least 55 deg | 55.97 deg | ss_hot_lv, A2 in auto-zero | met |
+| model gain against transistors, each step | at most 0.2 dB | 0.112 dB | ss_hot_lv | met |
 | sequencer self-checking bench, failures | 0 | 0 | one run | met |
 | reset test, unknown outputs | 0 | 0 | one run | met |
 | sequencer flow, worst slack at slow and fast corners | at least 0 ns | 0.354 ns | fast, hold | met |
 | sequencer flow, routing, DRC and antenna violations | 0 | 0 | one run | met |
-| conversion after a gain change (project row) | at most 0.4 % | 0.27 % | ss_hot_lv | met |
+| conversion after a gain change (project row) | at most 0.4 % | 0.149 % | ff_hot_lv | met |
 | phase margin at ss, -40 C, 1.95 V (project row) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
 
-THD misses only at ss_hot_lv and 18 dB; the other gains there read -47.8 to -52.8 dB, and every
-other corner -54.3 dB or better. The settling row misses at tt and ff_hot, where the first
-window after a step differs from the testbench's long reference window by what A2's auto-zero
-and the leakage at X leave (design notes 58 and 60). The held output of that run at tt, 0 dB,
-with a 15.625 kHz tone (extracted hdc):
+The THD stretch row (-50 dB) is met as well, at -50.8 dB, and every corner but ss_hot_lv reads
+-56.2 dB or better. The stage settling row misses at tt, ff_hot and ss_hot_lv. The figure is the
+larger of the first window's error after a step against a long sample window and against the
+settled periodic output, and at those corners A1's auto-zero stores an error on CAZ1 that
+depends on the input level, so V1 ends the first window after a step short of its later value
+(design notes 82 to 84). The least phase margin, A2's auto-zero loop at ss_hot_lv, clears its
+limit by about 1 degree. The held output of that run at tt, 0 dB, with a 15.625 kHz tone
+(extracted hdc):
 
 ![held output, tt](doc/img/held_output_tt.png)
 
@@ -155,10 +159,11 @@ of signoff/baseband.toml simulate the same extraction. The settling figure is th
 first window's error after a step against a long sample window and against the settled periodic
 output (windows 4 to 8 after the step), for steps of both signs.
 
-With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 69a04c8 in `.ci/run`
+With the sizes of this landing, `signoff run signoff/hdc.toml` of commit dfe4aec in `.ci/run`
 found no DRC violation and an LVS match, and its planted layout fault was caught. The settling
-error of the extracted cell is 0.464, 0.035, 0.684, 0.394 and 0.188 % at tt, ss_cold, ff_hot,
-ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at tt and ff_hot.
+error of the extracted cell alone is 0.191, 0.222, 0.457, 0.469 and 0.352 % at tt, ss_cold,
+ff_hot, ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at ff_hot and ss_hot_lv
+(design notes 66 to 69 and 81).
 
 ![hdc layout](doc/img/hdc_layout.png)
 

@@ -110,6 +110,12 @@ beside the sampled terms of the model.
 5. Offsets and matching
 =======================
 
+The input-referred offset at 18 dB after auto-zero, \|mean\| + 3 sigma of 30 mismatch samples at
+each corner, is 2.52, 2.43, 2.06, 1.57 and 1.91 mV at tt, ss_cold, ff_hot, ss_hot_lv and
+ff_hot_lv (row offset, signoff run of commit dfe4aec in .ci/run, hdc extracted). The records
+below were made with the cells before the unit switches and the 1.1/16 um units and have not
+been made again.
+
 The output offset by gain code is given below, as the mean and sigma of 30 mismatch samples
 (``make offset-gain``, commit 85d8560, hdc extracted, every other block a schematic). The spread
 hardly changes with the gain, so it comes after the divider, chiefly from A3, which is not
@@ -126,9 +132,9 @@ Gain code  tt mean, sigma     ss_cold mean,      \|mean\| + 3 sigma,
 =========  =================  =================  ====================
 
 Without mismatch the output offset was -0.12 to -0.27 mV at tt and about +1 mV at ff_hot_lv, set
-there by A3's own offset (design notes 45 and 46, commit 4bde8f9). With the cells of this
-landing it reads +0.16 mV at tt and 18 dB (outoffset bench, signoff sim of commit 3c5a96a, hdc
-extracted).
+there by A3's own offset (design notes 45 and 46, commit 4bde8f9). With the present cells it
+reads +0.39 mV at tt and 18 dB (outoffset bench, signoff sim of commit e88d8dd, hdc extracted,
+design note 81).
 
 The v-to-i converter's own input offset, \|mean\| + 3 sigma of 30 samples, is 1.40 mV at tt and
 1.60 mV at ss_cold (``make vtoi-mismatch``, commit 5f943d0, hdc extracted). Each gain's error against
@@ -256,9 +262,10 @@ in the window is V1's, from A1's auto-zero (design note 82); the cell alone read
    :width: 600
 
 The loop gain of A2 in hdc in its sample, hold and auto-zero states at tt and ss_hot_lv is drawn
-below, from Tian probes in the loop-gain testbench (``make loopgain-plot``, commit 4abe88c,
-schematic, gain code 0; scripts/plot_loopgain.py). The least phase margin is 57.2 degrees in
-the sample state at ss_hot_lv, with unity gain at 4.2 MHz.
+below, from Tian probes in the loop-gain testbench (``make loopgain-plot``, commit f25ba79,
+schematic, gain code 0; scripts/plot_loopgain.py). The least phase margin is 56.0 degrees
+in the auto-zero state at ss_hot_lv, with unity gain at 12.6 MHz; the sample state there has
+74.3 degrees at 5.6 MHz.
 
 .. image:: img/loopgain.png
    :width: 700
@@ -317,23 +324,27 @@ file of the tt run and serves runs without a corner.
 
 The testbench then runs the model and a transistor run of the whole stage with two DC levels
 at each gain code, and prints the worst difference of gain in dB. The results of
-``signoff run signoff/baseband.toml`` of commit 69a04c8 in .ci/run on a clean clone (hdc extracted, every other block a schematic) are given below.
+``signoff run signoff/baseband.toml`` of commit dfe4aec in .ci/run on a clean clone (hdc
+extracted, every other block a schematic) are given below.
 
 ==========  ==================  ==================  ==================  ==================  =========
 Corner      Code 0 model,       Code 1              Code 2              Code 3              Worst
             transistors                                                                     (dB)
 ==========  ==================  ==================  ==================  ==================  =========
-tt          -0.9835, -0.9790    -1.9668, -1.9573    -3.9320, -3.9104    -7.8573, -7.8031    0.060
-ss_cold     -0.9827, -0.9789    -1.9629, -1.9552    -3.9172, -3.9017    -7.8010, -7.7689    0.036
-ff_hot      -0.9857, -0.9768    -1.9718, -1.9578    -3.9435, -3.9108    -7.8850, -7.7995    0.095
-ss_hot_lv   -0.9967, -0.9928    -1.9947, -1.9927    -3.9933, -3.9849    -8.0013, -7.9482    0.058
-ff_hot_lv   -0.9794, -0.9752    -1.9525, -1.9490    -3.8830, -3.8793    -7.6828, -7.6703    0.037
+tt          -0.9827, -0.9806    -1.9651, -1.9600    -3.9285, -3.9125    -7.8501, -7.8015    0.054
+ss_cold     -0.9844, -0.9817    -1.9668, -1.9608    -3.9267, -3.9134    -7.8271, -7.7965    0.034
+ff_hot      -0.9819, -0.9785    -1.9646, -1.9565    -3.9295, -3.9042    -7.8569, -7.7799    0.086
+ss_hot_lv   -0.9903, -0.9842    -1.9814, -1.9681    -3.9651, -3.9316    -7.9385, -7.8366    0.112
+ff_hot_lv   -0.9792, -0.9755    -1.9526, -1.9450    -3.8856, -3.8727    -7.6974, -7.6677    0.034
 ==========  ==================  ==================  ==================  ==================  =========
 
-The model reads 0.04 to 0.10 dB above the transistors, within the 0.2 dB of row model_gain at
-every corner.
+The model reads 0.03 to 0.11 dB above the transistors, within the 0.2 dB of row model_gain at
+every corner. The transistor gains are read at the first conversion that VALID marks after each
+change of level or code.
 
-The model's records, each from the parameters of one corner, are listed below.
+The model's records, each from the parameters of one corner, are listed below. They were made
+with the cells before the unit switches and the 1.1/16 um divider and output units, whose
+parameters differ (G_HDC, G_DIV, TAU_HDC), and have not been made again.
 
 ==========================  ==================================================  ===================
 Record                      Result                                              Run
@@ -348,9 +359,9 @@ SNDR, 1024 samples, kT/C    50.3, 50.0, 49.3, 47.8 dB at codes 0 to 3,          
 noise on                    400 mVpp out                                        commit f16a56a, tt
 ==========================  ==================================================  ===================
 
-The model's THD is optimistic. The transistors read -54 dB or better at every corner but
-ss_hot_lv and -41.7 to -52.8 dB there, 4 to 9 dB below the model at codes 2 and 3 and more at
-codes 0 and 1. The model leaves out the third harmonic of S1's odd error, S1 still settling
+The model's THD is optimistic. With those cells the transistors read -54 dB or better at every
+corner but ss_hot_lv and -41.7 to -52.8 dB there, 4 to 9 dB below the model at codes 2 and 3 and
+more at codes 0 and 1; with the present cells they read -50.8 to -59.3 dB there (section 4). The model leaves out the third harmonic of S1's odd error, S1 still settling
 while a tone moves, and the kicks on VX (design note 64), and it has no current limit of the SM
 units. Its THD curve is drawn below (``make model-thd-plot``; scripts/plot_model_thd.py).
 

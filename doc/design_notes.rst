@@ -1751,6 +1751,11 @@ input's rate of change rather than its level. S1 follows the input through Rin f
 in which A1's normal path is open, and that is one such term, but the rise was not traced, and
 the row itself is taken at 15.625 kHz.
 
+The record was made again with the unit switches of note 69 merged (``make thd-freq``, commit
+f25ba79): tt reads -62.0, -61.8, -60.9, -59.5, -57.5 and -55.0 dB and ss_hot_lv -50.8, -43.9,
+-40.4, -37.6, -35.1 and -32.8 dB at the six tones. At 15.625 kHz ss_hot_lv gained 3.9 dB, while
+from 78 kHz up it lost 1.7 to 2.3 dB.
+
 78. Overload recovery with the unit switches
 ============================================
 

@@ -286,9 +286,9 @@ THD at 400 mVpp out against the tone frequency at 18 dB is drawn below (``make t
 commit f25ba79, hdc extracted, every other block a schematic; scripts/plot_thd_freq.py). Each
 tone is a whole number of cycles in the 128 samples, and harmonics that alias are read in their
 folded bins. At tt THD rises from -62.0 dB at 15.6 kHz to -55.0 dB at 195 kHz. At ss_hot_lv it
-is -50.8 dB at 15.6 kHz, where the THD row is taken, and passes -45 dB near 45 kHz, reaching
--32.8 dB at 195 kHz, close to 6 dB an octave above 50 kHz (design note 77). A receiver whose
-low-IF signal lies above about 40 kHz must budget for that at 125 C and 1.4 V.
+is -50.8 dB at 15.6 kHz, where the THD row is taken, -43.9 dB at 46.9 kHz and -32.8 dB at
+195 kHz, close to 6 dB an octave above 50 kHz (design note 77). A receiver whose low-IF signal
+lies above about 35 kHz must budget for that at 125 C and 1.4 V.
 
 .. image:: img/thd_freq.png
    :width: 600

@@ -2003,7 +2003,7 @@ A1 at twice the width, xsb 4/0.15 um (diagnostic)    0.468  not run  1.286    0.
 ===================================================  =====  =======  =======  =========  =========
 
 The wider xsb and the pull-up, which raises the current of A1's output stage from inside the
-v-to-i converter, each took about a tenth off the tt figure. Without the lead capacitors the
+v-to-i converter, each took about a tenth off the tt figure. Without the divider's lead capacitors the
 figure fell to 0.646 %, but those capacitors hold A1's feedback factor near crossover for the
 thd row at ss_hot_lv (note 74), so they were kept. With xn6 alone at twice its width the stored
 values at tt read -0.112, -0.042 and -0.196 mV at the three levels of note 82, so the spread was

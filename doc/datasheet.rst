@@ -37,7 +37,7 @@ IBIAS      input      10 uA sunk into the pin, the only bias of the stage
 CLK        input      8 MHz, both edges used
 RST_N      input      low: both auto-zeroed op-amps held in auto-zero, VALID low
 G[1:0]     input      gain code, 0 to 3 for 0, 6, 12, 18 dB; taken at 500 ns of a period
-VALID      output     high while VOUT holds a valid sample
+VALID      output     high while VOUT holds a sample; power-up in section 3
 =========  =========  ============================================================
 
 The analog top cell ``baseband`` takes the sequencer's phase and enable outputs (PAZ1, PAZ2,
@@ -80,7 +80,17 @@ at ss_hot_lv, schematic with extracted hdc, design note 59), so VALID stays low 
 conversions. Every conversion that VALID marks
 therefore belongs wholly to one code and has settled on it, and the first marked one with a new
 code comes two periods after the code is taken. Reset blanks the first two conversions after its
-release in the same way, because the held value on Ch is left from before the reset.
+release in the same way, because the held value on Ch is left from before the reset, or only the
+first when G[1:0] is 0: reset leaves the divider's enables at code 0, so with code 0 at the
+release no code change is seen at the first 500 ns edge.
+
+The power-up row of section 4 is taken from a supply ramp of 10 us from 0 V with RST_N released
+2 us into the ramp, at gain code 0 with +100 mV in. A held sample counts as valid once it lies
+within 1 % of full scale of the settled output and within 5 % of full scale of -G times its
+input. A faster supply ramp takes longer, so that with a 1 us ramp at ff_hot and 18 dB the stage
+misses the 20 us. VALID does not wait for the stage to start. It rises two conversions after
+RST_N's release (one at code 0) whether or not the stage has started, so the conversions that it
+marks are not valid until the power-up time has passed.
 
 The VCM pin and its load range are described in section 9.
 
@@ -94,7 +104,9 @@ device models, junction areas and estimated wire loads. The sign-off corners are
 ss_hot_lv (ss, 1.4 V, 125 C, R and C low) and ff_hot_lv (ff, 1.4 V, 125 C, R and C high).
 Where a figure misses its limit this is stated. The status column is the sign-off tool's own
 wording, which says "on the schematic" for every chain row because the other blocks are not
-drawn; in those runs hdc is its extraction.
+drawn; in those runs hdc is its extraction. The phase-margin rows are the exception: the loop-gain
+testbench breaks A2's loop inside the cell, so it takes the schematic of hdc, and those rows are
+taken on the schematic. The extracted cell's own margin has not been simulated.
 
 .. include:: characteristics.rst
 

@@ -354,3 +354,27 @@ unless the row says otherwise.
        i-to-v converter has no source copy (note 73): the supply reads 354.5 uA at tt with the
        VX divider's doubled current (design note 72).
      - supply row; the cells' size comments
+
+6. Review of the offset, the margins and the documents
+======================================================
+
+The offset row was run slow and cold at the highest supply, the loop-gain testbench was given A3
+in every phase state, and the documents were read against the testbenches. The table lists each
+fault found, with what covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - Power-up time given without its ramp, reset and band; VALID called valid during
+       power-up; reset said always to blank two conversions; phase margin placed on the
+       extracted cell.
+     - minor
+     - Stated in the README and datasheet sections 2 to 4.
+     - the documents

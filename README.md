@@ -23,7 +23,9 @@ through d_cosim, and the measurements are Python. The datasheet is doc/datasheet
 ## Results
 
 The chain carries five corners (tt, ss_cold, ff_hot, ss_hot_lv, ff_hot_lv), and every chain
-bench simulates the drawn half-delay cell as its extraction; the other blocks are schematics. The
+bench but the loop-gain testbench simulates the drawn half-delay cell as its extraction; the other
+blocks are schematics. The loop-gain testbench breaks A2's loop inside the cell, so it takes the
+schematic of hdc, and the phase-margin rows are schematic figures. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
 dfe4aec in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
 configurations included, took 38 min 41 s, of which the baseband configuration took 37 min 3 s
@@ -39,15 +41,15 @@ figures, so `signoff run` ends in SIGNOFF OPEN.
 | THD at 400 mVpp out, each gain | at most -45 dB | -50.8 dB | ss_hot_lv, 18 dB | met |
 | settling of the stage deck in one half period | at most 0.4 % | 0.871 % | ff_hot (0.722 % tt, 0.750 % ss_hot_lv) | missed |
 | supply current at tt | at most 400 uA | 354.5 uA | tt | met |
-| power-up to valid output | at most 20 us | 12.25 us | ff_hot | met |
-| phase margin, each instance, each gain | at least 55 deg | 55.97 deg | ss_hot_lv, A2 in auto-zero | met |
+| power-up to valid output (10 us ramp, RST_N 2 us into it, 1 % band) | at most 20 us | 12.25 us | ff_hot | met |
+| phase margin, each instance, each gain (schematic of hdc) | at least 55 deg | 55.97 deg | ss_hot_lv, A2 in auto-zero | met |
 | model gain against transistors, each step | at most 0.2 dB | 0.112 dB | ss_hot_lv | met |
 | sequencer self-checking bench, failures | 0 | 0 | one run | met |
 | reset test, unknown outputs | 0 | 0 | one run | met |
 | sequencer flow, worst slack at slow and fast corners | at least 0 ns | 0.354 ns | fast, hold | met |
 | sequencer flow, routing, DRC and antenna violations | 0 | 0 | one run | met |
 | conversion after a gain change (project row) | at most 0.4 % | 0.149 % | ff_hot_lv | met |
-| phase margin at ss, -40 C, 1.95 V (project row) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
+| phase margin at ss, -40 C, 1.95 V (project row, schematic of hdc) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
 
 The THD stretch row (-50 dB) is met as well, at -50.8 dB, and every corner but ss_hot_lv reads
 -56.2 dB or better. The stage settling row misses at tt, ff_hot and ss_hot_lv. The figure is the
@@ -55,7 +57,11 @@ larger of the first window's error after a step against a long sample window and
 settled periodic output, and at those corners A1's auto-zero stores an error on CAZ1 that
 depends on the input level, so V1 ends the first window after a step short of its later value
 (design notes 82 to 84). The least phase margin, A2's auto-zero loop at ss_hot_lv, clears its
-limit by about 1 degree. The held output of that run at tt, 0 dB, with a 15.625 kHz tone
+limit by about 1 degree. The power-up figure is taken from a supply ramp of 10 us from 0 V with
+RST_N released 2 us into the ramp, and a held sample counts as valid once it lies within 1 % of
+full scale of the settled output. A faster supply ramp takes longer, so that with a 1 us ramp at
+ff_hot and 18 dB the stage misses the 20 us. VALID does not wait for the stage to start, and the
+conversions that it marks are not valid until the power-up time has passed. The held output of that run at tt, 0 dB, with a 15.625 kHz tone
 (extracted hdc):
 
 ![held output, tt](doc/img/held_output_tt.png)
@@ -74,7 +80,7 @@ The pins of the stage with its sequencer are listed below.
 | CLK | input | 8 MHz, both edges used |
 | RST_N | input | low holds the auto-zeroed op-amps in auto-zero |
 | G[1:0] | input | gain code 0 to 3 (0, 6, 12, 18 dB), taken at 500 ns of a period |
-| VALID | output | the ADC samples VOUT on its falling edge; low for the two conversions after a gain change or reset |
+| VALID | output | the ADC samples VOUT on its falling edge; low for the two conversions after a gain change or reset (the first only, for a reset released with G[1:0] = 0); marks conversions that are not yet valid during power-up |
 
 ## Use
 

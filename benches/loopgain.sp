@@ -125,14 +125,14 @@ set pvaz_states  = ( 0 1 0 )
 set pvazn_states = ( 1 0 1 )
 
 * probes: figure name, loop, state and VCM load of each
-set names  = ( a1_normal a2_sample a3 vcm_min vcm_max sink_in sink_out a1_az a2_hold a2_az )
-set opamps = ( 1         2         3  4       4       5       6        1     2       2     )
-set states = ( 1         1         1  1       1       1       1        2     2       3     )
-set loads  = ( 1f        1f        1f 1f      2p      1f      1f       1f    1f      1f    )
+set names  = ( a1_normal a2_sample a3 vcm_min vcm_max sink_in sink_out a1_az a2_hold a3_hold a2_az a3_az )
+set opamps = ( 1         2         3  4       4       5       6        1     2       3       2     3     )
+set states = ( 1         1         1  1       1       1       1        2     2       2       3     3     )
+set loads  = ( 1f        1f        1f 1f      2p      1f      1f       1f    1f      1f      1f    1f    )
 
 let state = 0
 let probe = 1
-while probe <= 10
+while probe <= 12
   set name  = $names[$&probe]
   set opamp = $opamps[$&probe]
 

@@ -21,9 +21,13 @@ xrf7  rf6   rf7   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf8  rf7   rf8   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf9  rf8   IN    VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 
-* feedforward capacitor 0.51 pF: Cf Rf about C(S3) R(S3), 1.2 pF x 18 kohm,
-* keeps the feedback factor flat near 0.3 through A3's crossover
-xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+* Feedforward capacitor 0.65 pF, its zero leading A3's crossover. In
+* A2's auto-zero SM2 takes the M2 units off S3, the feedback factor rises
+* and A3 had 51 degrees at ss_hot_lv with 0.51 pF (Cf Rf = C(S3) R(S3),
+* a flat feedback factor). Larger, it slows the recovery of S3 after the
+* auto-zero, which the next sample carries: 0.97 pF raised the stage
+* settling error by 14 % at tt.
+xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=18 l=18
 
 * DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM. It is the
 * core alone, without the source copy and its mirror, which would draw

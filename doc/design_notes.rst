@@ -2070,3 +2070,34 @@ The offset bench reads 16 conversions from 4 us, and the first marked conversion
 conversions and the measurement failed, which is how that fall was found. The function bench
 now ends at 23.4 us and the thd bench at 147.4 us. Each reads the same samples as before: the
 offset at ss_hot_lv without mismatch read 0.014896 mV both ways.
+
+86. A3's margin in A2's auto-zero
+=================================
+
+The loop-gain testbench probed A3 in the sample state only. In A2's auto-zero SM2 is open, so S3
+loses the M2 units' conductance and capacitance, and with the feedforward capacitor Cf at
+0.51 pF, sized for a flat feedback factor with the units connected, the feedback factor rose
+through A3's crossover. A3 had 51.4 degrees there at ss_hot_lv and 52.5 degrees at ss, 125 C,
+1.95 V. The testbench now probes A3 in the hold and auto-zero states as well (a3_hold, a3_az),
+and both are on the phase_margin rows. Cf's zero leads A3's crossover, so a larger Cf raises the
+margin in every state, but it also slows S3's recovery after SM2 opens, which the next sample
+window carries. The candidates below were run with ``signoff sim`` (loopgain on the schematic
+of hdc; settling with the extracted hdc, gain code 3 for the margins).
+
+=========  ============  ==============  ==================================  ======================
+Cf         a3_az,        a3_az, ss,      stage settling, tt / ss_hot_lv /    hdc alone, ff_hot /
+           ss_hot_lv     125 C, 1.95 V   ff_hot                              ss_hot_lv
+=========  ============  ==============  ==================================  ======================
+0.51 pF    51.4 deg      52.5 deg        0.722 / 0.750 / 0.871 %             0.457 / 0.469 %
+0.65 pF    57.7 deg      59.0 deg        0.769 / 0.785 / 0.881 %             0.469 / 0.380 %
+0.73 pF    60.5 deg      not run         not run                             not run
+0.97 pF    67.2 deg      67.9 deg        0.820 / 0.883 / 0.903 %             0.490 / 0.302 %
+=========  ============  ==============  ==================================  ======================
+
+At 0.97 pF the stage settling row, a listed miss, rose by 14 % at tt and 18 % at ss_hot_lv, so
+that size was not kept. Cf is 0.65 pF, which raises the stage settling figure by 6.4, 4.7 and
+1.2 % of itself at tt, ss_hot_lv and ff_hot. Overload recovery at ss_hot_lv, 18 dB stays at 4
+conversions, and the supply tone at VOUT (tt, 100 kHz, code 0) reads 7.05 dB against 6.90 dB.
+The least margin of any probe at the five corners and gain codes is then A2's auto-zero loop at
+ss_hot_lv, 56.0 degrees, and A3 reads at least 57.7 degrees in each state (signoff sim loopgain
+at every corner and code, and at ss_cold, 1.95 V).

@@ -371,6 +371,12 @@ fault found, with what covers its fix.
      - Severity
      - Fix
      - Covered by
+   * - F2
+     - A3 had 51.4 degrees at ss_hot_lv in A2's auto-zero, where SM2 takes the M2 units off S3;
+       the loop-gain testbench probed A3 in the sample state only.
+     - blocks phase margin
+     - A3 probed in every state; Cf 0.51 to 0.65 pF (design note 86).
+     - phase_margin rows
    * - F3
      - Power-up time given without its ramp, reset and band; VALID called valid during
        power-up; reset said always to blank two conversions; phase margin placed on the

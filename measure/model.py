@@ -25,7 +25,7 @@ PARAMETERS = ("VCM", "VX", "RIN", "RF", "G_DIV", "G_HDC", "INV_A1_CODE0", "INV_A
 # a round i-to-v time constant, which the gain does not see because VOUT
 # is read 375 ns after the window.
 FIXED = {"CH": 1.0e-12, "CAZ1": 2.9e-12, "CAZ2": 2.1e-12, "VOS_A1": 0.0, "VOS_A2": 0.0,
-         "TAU_OUT": 20.0}
+         "TAU_OUT": 30.0}
 
 
 # ------------------------------------------------------------------

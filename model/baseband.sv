@@ -27,7 +27,7 @@ module baseband_model #(
 
     // settling
     parameter real TAU_HDC   = 60.0,       // ns, sample window towards the input current
-    parameter real TAU_OUT   = 20.0,       // ns, i-to-v output
+    parameter real TAU_OUT   = 30.0,       // ns, i-to-v output
 
     // offsets after auto-zero and unzeroed terms
     parameter real VOS_A1    = 0.0,        // V, held at S1

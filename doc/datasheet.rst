@@ -124,7 +124,12 @@ beside the sampled terms of the model.
 
 The input-referred offset at 18 dB after auto-zero, \|mean\| + 3 sigma of 30 mismatch samples at
 each corner, is 2.52, 2.43, 2.06, 1.57 and 1.91 mV at tt, ss_cold, ff_hot, ss_hot_lv and
-ff_hot_lv (row offset, signoff run of commit dfe4aec in .ci/run, hdc extracted). The records
+ff_hot_lv (row offset, signoff run of commit dfe4aec in .ci/run, hdc extracted). Cold at
+1.95 V it misses: 3.52 mV at ss and 3.31 mV at ff (project rows offset_ss_cold_hv and
+offset_ff_cold_hv, signoff sim of the cells of commit dcaa406, hdc extracted). A3 is not
+auto-zeroed, and its offset reaches VOUT with 1 + Rf g(S3), where g(S3) is the conductance of
+the M2 units, whose gates sit at VDD; that gain is largest cold at the highest supply (design
+note 87). Both rows are on the pending list. The records
 below were made with the cells before the unit switches and the 1.1/16 um units and have not
 been made again.
 

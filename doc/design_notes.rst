@@ -2101,3 +2101,44 @@ conversions, and the supply tone at VOUT (tt, 100 kHz, code 0) reads 7.05 dB aga
 The least margin of any probe at the five corners and gain codes is then A2's auto-zero loop at
 ss_hot_lv, 56.0 degrees, and A3 reads at least 57.7 degrees in each state (signoff sim loopgain
 at every corner and code, and at ss_cold, 1.95 V).
+
+87. Offset slow or fast, cold, at 1.95 V
+========================================
+
+The offset row runs at the five sign-off corners, whose only cold one is at 1.4 V. With the cells
+of commit dcaa406 (``signoff sim`` of the offset bench, extracted hdc, 30 samples) it reads
+3.52 mV at ss, -40 C, 1.95 V (mean 0.00 mV, sigma 1.17 mV) and 3.31 mV at ff, -40 C, 1.95 V
+(sigma 1.07 mV), against 2.43 mV at ss_cold. Both crossings are now project rows,
+offset_ss_cold_hv and offset_ff_cold_hv.
+
+A3 is not auto-zeroed, and its offset reaches VOUT with 1 + Rf g(S3), where g(S3) is the
+conductance of the eight M2 units. Their gates sit at VDD, so g(S3) rises with the supply and is
+largest cold. A copy of the i-to-v converter with 1 mV in series with A3's non-inverting input,
+without mismatch, moved the input-referred offset by 0.71 and 1.12 mV at ss, -40 C, 1.4 and
+1.95 V, and by 0.68 and 1.02 mV at ff, -40 C (5.6 to 8.9 mV at VOUT). The product Rf g(S3) is
+the output swing over the swing of O across M2, so it does not change with the unit count or the
+ratio of M2 to M1; only a larger swing of O, which slows the half-delay cell, or a smaller
+offset of A3 lowers it. The op-amp alone in unity gain at 0.3 V, ss, -40 C, 1.95 V, 30 seeds (own
+deck), has a sigma of 1.32 mV: 0.99 mV from the lvt nMOS mirror and 0.63 mV from the lvt pMOS
+pair, each read with the other's mismatch removed through the kit's mult term. The attempts
+below were not kept.
+
+* SW2 returning P to S3 instead of VX, so that the cell's summing node follows A3's offset and M2
+  copies exactly (schematic). S3 is still recovering from the held current when SW2 opens, so
+  CAZ stores part of the last held value: 9 of 30 samples never settled to 20 uV a period
+  within the bench, the others took 8 to 13 periods against 3 to 4, and the mean moved to about
+  -0.7 mV.
+* The op-amp's mirror at 32/4 um, twice the area at the same W/L. Alone it reads a sigma of
+  1.06 mV. In the chain with hdc's schematic the row reads 3.97 mV at ss, -40 C, 1.95 V against
+  4.81 mV for the same draw with the present mirror (the schematic and the extraction draw
+  different samples). The larger gate lowers the mirror pole, and A2's auto-zero loop fell to
+  49.7 degrees at ss_hot_lv.
+* The same mirror with Cc at 1.92 pF instead of 1.57 pF. Every probe then keeps at least
+  56.0 degrees (A2's auto-zero 57.4 degrees at ss_hot_lv), and the offset is that of the
+  previous attempt, but the lower GBW raised the stage settling error at ss_hot_lv from 0.889 to
+  1.235 % (hdc's schematic, with 0.956 to 0.552 % at tt and 0.865 to 0.707 % at ff_hot), a
+  listed miss, and the row would still read over 3 mV.
+
+Both rows stay on the pending list. The offset would have to be cut where it arises, for example
+by an auto-zero of A3 inside the period or by unit gates held at a level that does not follow the
+supply, and neither has been designed.

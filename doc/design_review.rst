@@ -371,6 +371,12 @@ fault found, with what covers its fix.
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - Offset at ss and at ff, -40 C, 1.95 V reads 3.52 and 3.31 mV: A3's offset reaches VOUT
+       with 1 + Rf g(S3), which rises with the supply.
+     - blocks offset
+     - Rows kept; three attempts failed (design note 87); pending.
+     - offset_ss_cold_hv and offset_ff_cold_hv rows
    * - F2
      - A3 had 51.4 degrees at ss_hot_lv in A2's auto-zero, where SM2 takes the M2 units off S3;
        the loop-gain testbench probed A3 in the sample state only.

@@ -50,6 +50,8 @@ figures, so `signoff run` ends in SIGNOFF OPEN.
 | sequencer flow, routing, DRC and antenna violations | 0 | 0 | one run | met |
 | conversion after a gain change (project row) | at most 0.4 % | 0.149 % | ff_hot_lv | met |
 | phase margin at ss, -40 C, 1.95 V (project row, schematic of hdc) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
+| input offset at ss, -40 C, 1.95 V (project row) | at most 3 mV | 3.52 mV | ss_cold, 1.95 V | missed |
+| input offset at ff, -40 C, 1.95 V (project row) | at most 3 mV | 3.31 mV | ff_hot, -40 C | missed |
 
 The THD stretch row (-50 dB) is met as well, at -50.8 dB, and every corner but ss_hot_lv reads
 -56.2 dB or better. The stage settling row misses at tt, ff_hot and ss_hot_lv. The figure is the

@@ -21,12 +21,10 @@ xrf7  rf6   rf7   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf8  rf7   rf8   VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 xrf9  rf8   IN    VSS  sky130_fd_pr__res_high_po  w=5.73 l=96.8
 
-* Feedforward capacitor 0.65 pF, its zero leading A3's crossover. In
-* A2's auto-zero SM2 takes the M2 units off S3, the feedback factor rises
-* and A3 had 51 degrees at ss_hot_lv with 0.51 pF (Cf Rf = C(S3) R(S3),
-* a flat feedback factor). Larger, it slows the recovery of S3 after the
-* auto-zero, which the next sample carries: 0.97 pF raised the stage
-* settling error by 14 % at tt.
+* Feedforward capacitor 0.65 pF. Its zero leads A3's crossover, which
+* rises in A2's auto-zero, when SM2 takes the M2 units off S3. A larger
+* Cf slows S3's recovery after the auto-zero, which the next sample
+* carries.
 xcf   OUT   IN    sky130_fd_pr__cap_mim_m3_1  w=18 l=18
 
 * DC sink removes (VCM-VX)/Rf at S3, so VOUT rests at VCM. It is the

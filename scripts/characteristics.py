@@ -114,12 +114,14 @@ def table(rows, measured, status, run):
         "     - Status",
     ]
     for name, row in rows.items():
-        if name not in measured:
-            continue
         about = row.get("about", name)
+
+        # a row of the run table that gave no value keeps its line and status
+        if name not in measured and about not in status:
+            continue
         cells = []
         for corner in CORNERS:
-            numbers = measured[name].get(corner)
+            numbers = measured.get(name, {}).get(corner)
             cells.append(f"{worst(row, numbers):.4g}" if numbers else "")
         text += [
             f"   * - {about.replace('|', chr(92) + '|')}",

@@ -36,6 +36,14 @@ def test_worst_at_each_corner(tmp_path):
     assert row_cells(text, r"offset, \|mean\|+3 sigma")[2:4] == ["-2.5", "1"]
 
 
+def test_row_without_values(tmp_path):
+    done, output = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert row_cells(text, "offset cold") == ["at least -3, at most 3", "mV", "", "", "", "", "", "not measured"]
+    assert "row of another run" not in text
+
+
 def test_worst_both_orders():
     row = {"name": "r", "max": 1.0}
     assert characteristics.worst(row, [0.2, 0.7]) == characteristics.worst(row, [0.7, 0.2]) == 0.7

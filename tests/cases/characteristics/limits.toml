@@ -19,3 +19,18 @@ min = -3
 max = 3
 unit = "mV"
 about = "offset, |mean|+3 sigma"
+
+[[spec]]
+name = "offset_cold"
+figure = "dc.vos_mv"
+min = -3
+max = 3
+unit = "mV"
+about = "offset cold"
+
+[[spec]]
+name = "unused"
+figure = "dc.vos_mv"
+max = 3
+unit = "mV"
+about = "row of another run"

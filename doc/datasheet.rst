@@ -110,11 +110,12 @@ taken on the schematic. The extracted cell's own margin has not been simulated.
 
 .. include:: characteristics.rst
 
-The row missed in that run is the stage's settling row, at 0.722 % (tt), 0.871 % (ff_hot) and
-0.750 % (ss_hot_lv). The half-delay cell alone, its own row in the drawn cell's configuration,
-reads 0.191, 0.222, 0.457, 0.469 and 0.352 % at the five corners (extracted), so it is missed at
-ff_hot and ss_hot_lv. Both stand on the pending list with their design notes. The THD stretch
-row is met at -50.8 dB.
+The rows missed in that run are the stage's settling row, at 0.769 % (tt), 0.881 % (ff_hot) and
+0.785 % (ss_hot_lv), and the two offset rows cold at 1.95 V (section 5). The half-delay cell
+alone, its own row in the drawn cell's configuration, reads 0.231, 0.223, 0.469, 0.380 and
+0.367 % at the five corners (signoff run signoff/hdc.toml of the same commit, extracted), so it is
+missed at ff_hot. All stand on the pending list with their design notes. The THD stretch row is
+met at -50.9 dB.
 
 The noise row is a stretch row and an estimate from a .noise analysis, which section 8 sets
 beside the sampled terms of the model.
@@ -123,13 +124,16 @@ beside the sampled terms of the model.
 =======================
 
 The input-referred offset at 18 dB after auto-zero, \|mean\| + 3 sigma of 30 mismatch samples at
-each corner, is 2.52, 2.43, 2.06, 1.57 and 1.91 mV at tt, ss_cold, ff_hot, ss_hot_lv and
-ff_hot_lv (row offset, signoff run of commit dfe4aec in .ci/run, hdc extracted). Cold at
-1.95 V it misses: 3.52 mV at ss and 3.31 mV at ff (project rows offset_ss_cold_hv and
-offset_ff_cold_hv, signoff sim of the cells of commit dcaa406, hdc extracted). A3 is not
-auto-zeroed, and its offset reaches VOUT with 1 + Rf g(S3), where g(S3) is the conductance of
-the M2 units, whose gates sit at VDD; that gain is largest cold at the highest supply (design
-note 87). Both rows are on the pending list. The records
+each corner, is 2.53, 2.44, 2.08, 1.57 and 1.92 mV at tt, ss_cold, ff_hot, ss_hot_lv and
+ff_hot_lv (row offset, signoff run of commit 9e17c10 in .ci/run, hdc extracted). Cold at 1.95 V
+it misses. At ff, -40 C, 1.95 V it reads 3.32 mV (project row offset_ff_cold_hv, same run). At
+ss, -40 C, 1.95 V (project row offset_ss_cold_hv) one sample gave no value in that run, because
+its held output moved by up to 28 uV between conversions against the 20 uV that the measurement
+takes as settled, and the other 29 give 3.45 mV. A rerun of that sample's deck with a 1 ns time
+step settled at 1.93 mV, which with the 29 gives 3.55 mV. A3 is not auto-zeroed, and its offset
+reaches VOUT with 1 + Rf g(S3), where g(S3) is the conductance of the M2 units, whose gates sit
+at VDD, so that gain is largest cold at the highest supply (design note 87). Both rows are on the
+pending list. The records
 below were made with the cells before the unit switches and the 1.1/16 um units and have not
 been made again.
 
@@ -282,7 +286,9 @@ The loop gain of A2 in hdc in its sample, hold and auto-zero states at tt and ss
 below, from Tian probes in the loop-gain testbench (``make loopgain-plot``, commit f25ba79,
 schematic, gain code 0; scripts/plot_loopgain.py). The least phase margin is 56.0 degrees
 in the auto-zero state at ss_hot_lv, with unity gain at 12.6 MHz; the sample state there has
-74.3 degrees at 5.6 MHz.
+74.3 degrees at 5.6 MHz. A3 keeps at least 57.7 degrees in every state, least in A2's
+auto-zero at ss_hot_lv, where SM2 takes the M2 units off its summing node (row phase_margin,
+signoff run of commit 9e17c10, schematic of hdc).
 
 .. image:: img/loopgain.png
    :width: 700
@@ -352,18 +358,18 @@ file of the tt run and serves runs without a corner.
 
 The testbench then runs the model and a transistor run of the whole stage with two DC levels
 at each gain code, and prints the worst difference of gain in dB. The results of
-``signoff run signoff/baseband.toml`` of commit dfe4aec in .ci/run on a clean clone (hdc
+``signoff run signoff/baseband.toml`` of commit 9e17c10 in .ci/run on a clean clone (hdc
 extracted, every other block a schematic) are given below.
 
 ==========  ==================  ==================  ==================  ==================  =========
 Corner      Code 0 model,       Code 1              Code 2              Code 3              Worst
             transistors                                                                     (dB)
 ==========  ==================  ==================  ==================  ==================  =========
-tt          -0.9827, -0.9806    -1.9651, -1.9600    -3.9285, -3.9125    -7.8501, -7.8015    0.054
-ss_cold     -0.9844, -0.9817    -1.9668, -1.9608    -3.9267, -3.9134    -7.8271, -7.7965    0.034
-ff_hot      -0.9819, -0.9785    -1.9646, -1.9565    -3.9295, -3.9042    -7.8569, -7.7799    0.086
-ss_hot_lv   -0.9903, -0.9842    -1.9814, -1.9681    -3.9651, -3.9316    -7.9385, -7.8366    0.112
-ff_hot_lv   -0.9792, -0.9755    -1.9526, -1.9450    -3.8856, -3.8727    -7.6974, -7.6677    0.034
+tt          -0.9834, -0.9805    -1.9664, -1.9598    -3.9311, -3.9148    -7.8551, -7.8059    0.055
+ss_cold     -0.9846, -0.9816    -1.9672, -1.9607    -3.9274, -3.9136    -7.8283, -7.7971    0.035
+ff_hot      -0.9829, -0.9790    -1.9666, -1.9579    -3.9334, -3.9079    -7.8643, -7.7875    0.085
+ss_hot_lv   -0.9908, -0.9850    -1.9823, -1.9698    -3.9667, -3.9346    -7.9411, -7.8404    0.111
+ff_hot_lv   -0.9791, -0.9754    -1.9525, -1.9449    -3.8853, -3.8721    -7.6966, -7.6651    0.036
 ==========  ==================  ==================  ==================  ==================  =========
 
 The model reads 0.03 to 0.11 dB above the transistors, within the 0.2 dB of row model_gain at
@@ -389,7 +395,7 @@ noise on                    400 mVpp out                                        
 
 The model's THD is optimistic. With those cells the transistors read -54 dB or better at every
 corner but ss_hot_lv and -41.7 to -52.8 dB there, 4 to 9 dB below the model at codes 2 and 3 and
-more at codes 0 and 1; with the present cells they read -50.8 to -59.3 dB there (section 4). The model leaves out the third harmonic of S1's odd error, S1 still settling
+more at codes 0 and 1; with the present cells they read -50.9 to -58.9 dB there (section 4). The model leaves out the third harmonic of S1's odd error, S1 still settling
 while a tone moves, and the kicks on VX (design note 64), and it has no current limit of the SM
 units. Its THD curve is drawn below (``make model-thd-plot``; scripts/plot_model_thd.py).
 

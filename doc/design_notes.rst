@@ -2100,7 +2100,11 @@ that size was not kept. Cf is 0.65 pF, which raises the stage settling figure by
 conversions, and the supply tone at VOUT (tt, 100 kHz, code 0) reads 7.05 dB against 6.90 dB.
 The least margin of any probe at the five corners and gain codes is then A2's auto-zero loop at
 ss_hot_lv, 56.0 degrees, and A3 reads at least 57.7 degrees in each state (signoff sim loopgain
-at every corner and code, and at ss_cold, 1.95 V).
+at every corner and code, and at ss_cold, 1.95 V). The signoff run of commit 9e17c10 in .ci/run
+reads the same margins, the stage settling row at 0.769, 0.250, 0.881, 0.785 and 0.244 % and hdc
+alone at 0.231, 0.223, 0.469, 0.380 and 0.367 % at tt, ss_cold, ff_hot, ss_hot_lv and ff_hot_lv
+(extracted). The cell alone rose at tt from 0.191 % and fell at ss_hot_lv from 0.469 %, where it
+now meets the row.
 
 87. Offset slow or fast, cold, at 1.95 V
 ========================================
@@ -2138,6 +2142,13 @@ below were not kept.
   previous attempt, but the lower GBW raised the stage settling error at ss_hot_lv from 0.889 to
   1.235 % (hdc's schematic, with 0.956 to 0.552 % at tt and 0.865 to 0.707 % at ff_hot), a
   listed miss, and the row would still read over 3 mV.
+
+In the signoff run of commit 9e17c10 in .ci/run (Cf 0.65 pF, note 86) the ff row reads 3.32 mV.
+The ss row gave no value, because one sample's held output moved by up to 28 uV from one
+conversion to the next, and the offset measurement takes a step under 20 uV a period as
+settled. A rerun of that sample's deck with a 1 ns time step instead of 2 ns moved by at most
+8.5 uV after its fourth conversion and settled at 1.93 mV input-referred, so the movement is the transient's numerical
+noise; with it the 30 samples give 3.55 mV, and the other 29 alone 3.45 mV.
 
 Both rows stay on the pending list. The offset would have to be cut where it arises, for example
 by an auto-zero of A3 inside the period or by unit gates held at a level that does not follow the

@@ -27,39 +27,44 @@ bench but the loop-gain testbench simulates the drawn half-delay cell as its ext
 blocks are schematics. The loop-gain testbench breaks A2's loop inside the cell, so it takes the
 schematic of hdc, and the phase-margin rows are schematic figures. The
 worst figure of each row is listed below, from `signoff run signoff/baseband.toml` of commit
-dfe4aec in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
-configurations included, took 38 min 41 s, of which the baseband configuration took 37 min 3 s
-with the offset row's 150 mismatch runs. Rows that miss stand on the pending list with their
-figures, so `signoff run` ends in SIGNOFF OPEN.
+9e17c10 in `.ci/run` on a clean clone with an empty HOME. The whole `.ci/run`, both
+configurations included, took 50 min 44 s, of which the baseband configuration took 48 min 49 s
+with the 210 mismatch runs of the three offset rows. Rows that miss stand on the pending list
+with their figures, so `signoff run` ends in SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| whole chain does its job at typical | at most 10 % | 3.92 % | tt, 18 dB | met |
-| whole chain does its job at every corner | at most 10 % | 4.46 % | ff_hot_lv, 18 dB | met |
-| input offset at 18 dB, \|mean\|+3 sigma of 30 samples, each corner | at most 3 mV | 2.52 mV | tt | met |
-| each gain step within 0.5 dB | at most 0.5 dB | 0.29 dB | ff_hot_lv, 18 dB | met |
-| THD at 400 mVpp out, each gain | at most -45 dB | -50.8 dB | ss_hot_lv, 18 dB | met |
-| settling of the stage deck in one half period | at most 0.4 % | 0.871 % | ff_hot (0.722 % tt, 0.750 % ss_hot_lv) | missed |
+| whole chain does its job at typical | at most 10 % | 3.68 % | tt, 18 dB | met |
+| whole chain does its job at every corner | at most 10 % | 4.42 % | ff_hot_lv, 18 dB | met |
+| input offset at 18 dB, \|mean\|+3 sigma of 30 samples, each corner | at most 3 mV | 2.53 mV | tt | met |
+| each gain step within 0.5 dB | at most 0.5 dB | 0.30 dB | ff_hot_lv, 18 dB | met |
+| THD at 400 mVpp out, each gain | at most -45 dB | -50.9 dB | ss_hot_lv, 18 dB | met |
+| settling of the stage deck in one half period | at most 0.4 % | 0.881 % | ff_hot (0.769 % tt, 0.785 % ss_hot_lv) | missed |
 | supply current at tt | at most 400 uA | 354.5 uA | tt | met |
 | power-up to valid output (10 us ramp, RST_N 2 us into it, 1 % band) | at most 20 us | 12.25 us | ff_hot | met |
-| phase margin, each instance, each gain (schematic of hdc) | at least 55 deg | 55.97 deg | ss_hot_lv, A2 in auto-zero | met |
-| model gain against transistors, each step | at most 0.2 dB | 0.112 dB | ss_hot_lv | met |
+| phase margin, each instance, each gain (schematic of hdc) | at least 55 deg | 55.98 deg | ss_hot_lv, A2 in auto-zero | met |
+| model gain against transistors, each step | at most 0.2 dB | 0.111 dB | ss_hot_lv | met |
 | sequencer self-checking bench, failures | 0 | 0 | one run | met |
 | reset test, unknown outputs | 0 | 0 | one run | met |
 | sequencer flow, worst slack at slow and fast corners | at least 0 ns | 0.354 ns | fast, hold | met |
 | sequencer flow, routing, DRC and antenna violations | 0 | 0 | one run | met |
-| conversion after a gain change (project row) | at most 0.4 % | 0.149 % | ff_hot_lv | met |
+| conversion after a gain change (project row) | at most 0.4 % | 0.151 % | ff_hot_lv | met |
 | phase margin at ss, -40 C, 1.95 V (project row, schematic of hdc) | at least 55 deg | 64.3 deg | ss_cold, 1.95 V | met |
-| input offset at ss, -40 C, 1.95 V (project row) | at most 3 mV | 3.52 mV | ss_cold, 1.95 V | missed |
-| input offset at ff, -40 C, 1.95 V (project row) | at most 3 mV | 3.31 mV | ff_hot, -40 C | missed |
+| input offset at ss, -40 C, 1.95 V (project row) | at most 3 mV | no value (3.45 mV from 29 samples) | ss_cold, 1.95 V | missed |
+| input offset at ff, -40 C, 1.95 V (project row) | at most 3 mV | 3.32 mV | ff_hot, -40 C | missed |
 
-The THD stretch row (-50 dB) is met as well, at -50.8 dB, and every corner but ss_hot_lv reads
--56.2 dB or better. The stage settling row misses at tt, ff_hot and ss_hot_lv. The figure is the
+The THD stretch row (-50 dB) is met as well, at -50.9 dB, and every corner but ss_hot_lv reads
+-55.7 dB or better. The stage settling row misses at tt, ff_hot and ss_hot_lv. The figure is the
 larger of the first window's error after a step against a long sample window and against the
 settled periodic output, and at those corners A1's auto-zero stores an error on CAZ1 that
 depends on the input level, so V1 ends the first window after a step short of its later value
 (design notes 82 to 84). The least phase margin, A2's auto-zero loop at ss_hot_lv, clears its
-limit by about 1 degree. The power-up figure is taken from a supply ramp of 10 us from 0 V with
+limit by about 1 degree, and A3 keeps at least 57.7 degrees in each phase state. In the offset
+row at ss, -40 C, 1.95 V one sample of 30 gave no value, because its held output moved by up to
+28 uV from one conversion to the next, more than the 20 uV a period that the offset
+measurement takes as settled; the other 29 give 3.45 mV. Both cold offset rows at 1.95 V miss,
+because A3 is not auto-zeroed and its offset reaches VOUT with a gain that rises with the
+supply (design note 87). The power-up figure is taken from a supply ramp of 10 us from 0 V with
 RST_N released 2 us into the ramp, and a held sample counts as valid once it lies within 1 % of
 full scale of the settled output. A faster supply ramp takes longer, so that with a 1 us ramp at
 ff_hot and 18 dB the stage misses the 20 us. VALID does not wait for the stage to start, and the
@@ -167,11 +172,11 @@ of signoff/baseband.toml simulate the same extraction. The settling figure is th
 first window's error after a step against a long sample window and against the settled periodic
 output (windows 4 to 8 after the step), for steps of both signs.
 
-With the sizes of this landing, `signoff run signoff/hdc.toml` of commit dfe4aec in `.ci/run`
+With the sizes of this landing, `signoff run signoff/hdc.toml` of commit 9e17c10 in `.ci/run`
 found no DRC violation and an LVS match, and its planted layout fault was caught. The settling
-error of the extracted cell alone is 0.191, 0.222, 0.457, 0.469 and 0.352 % at tt, ss_cold,
-ff_hot, ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at ff_hot and ss_hot_lv
-(design notes 66 to 69 and 81).
+error of the extracted cell alone is 0.231, 0.223, 0.469, 0.380 and 0.367 % at tt, ss_cold,
+ff_hot, ss_hot_lv and ff_hot_lv against 0.4 %, so the row is missed at ff_hot (design notes 66
+to 69, 81 and 86).
 
 ![hdc layout](doc/img/hdc_layout.png)
 

@@ -2147,8 +2147,9 @@ In the signoff run of commit 9e17c10 in .ci/run (Cf 0.65 pF, note 86) the ff row
 The ss row gave no value, because one sample's held output moved by up to 28 uV from one
 conversion to the next, and the offset measurement takes a step under 20 uV a period as
 settled. A rerun of that sample's deck with a 1 ns time step instead of 2 ns moved by at most
-8.5 uV after its fourth conversion and settled at 1.93 mV input-referred, so the movement is the transient's numerical
-noise; with it the 30 samples give 3.55 mV, and the other 29 alone 3.45 mV.
+8.5 uV after its fourth conversion and settled at 1.93 mV input-referred, so the movement is the
+transient's numerical noise; with it the 30 samples give 3.55 mV, and the other 29 alone
+3.45 mV.
 
 Both rows stay on the pending list. The offset would have to be cut where it arises, for example
 by an auto-zero of A3 inside the period or by unit gates held at a level that does not follow the

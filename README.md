@@ -68,7 +68,9 @@ supply (design note 87). The power-up figure is taken from a supply ramp of 10 u
 RST_N released 2 us into the ramp, and a held sample counts as valid once it lies within 1 % of
 full scale of the settled output. A faster supply ramp takes longer, so that with a 1 us ramp at
 ff_hot and 18 dB the stage misses the 20 us. VALID does not wait for the stage to start, and the
-conversions that it marks are not valid until the power-up time has passed. The held output of that run at tt, 0 dB, with a 15.625 kHz tone
+conversions that it marks are not valid until the power-up time has passed.
+
+The held output of the thd run at tt, 0 dB, with a 15.625 kHz tone, from the same signoff run
 (extracted hdc):
 
 ![held output, tt](doc/img/held_output_tt.png)

@@ -2118,8 +2118,9 @@ offset_ss_cold_hv and offset_ff_cold_hv.
 A3 is not auto-zeroed, and its offset reaches VOUT with 1 + Rf g(S3), where g(S3) is the
 conductance of the eight M2 units. Their gates sit at VDD, so g(S3) rises with the supply and is
 largest cold. A copy of the i-to-v converter with 1 mV in series with A3's non-inverting input,
-without mismatch, moved the input-referred offset by 0.71 and 1.12 mV at ss, -40 C, 1.4 and
-1.95 V, and by 0.68 and 1.02 mV at ff, -40 C (5.6 to 8.9 mV at VOUT). The product Rf g(S3) is
+without mismatch (signoff sim of the offset bench, extracted hdc), moved the input-referred
+offset by 0.71 and 1.12 mV at ss, -40 C, 1.4 and 1.95 V, and by 0.68 and 1.02 mV at ff, -40 C
+(5.6 to 8.9 mV at VOUT). The product Rf g(S3) is
 the output swing over the swing of O across M2, so it does not change with the unit count or the
 ratio of M2 to M1; only a larger swing of O, which slows the half-delay cell, or a smaller
 offset of A3 lowers it. The op-amp alone in unity gain at 0.3 V, ss, -40 C, 1.95 V, 30 seeds (own
